@@ -1,0 +1,158 @@
+"""Errors, lock and code of a whole-demodulator run, read from the table that its deck writes."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from seizecarrier import lock, prbs, waves
+
+CARRIER = 1.4e9
+PERIOD = 1 / CARRIER
+BIT_PERIOD = 9 / (4 * CARRIER)
+CONTROLLER_PERIOD = 8 * PERIOD
+COLUMNS = ["time", "data", "late", "code_0", "code_1", "code_2", "code_3", "code_4", "code_5",
+           "data_level", "bit_clock"]
+DIFFERENTIAL = ["rf", "limited", "data_clock"]
+
+
+@dataclass
+class Record:
+    time: np.ndarray
+    data: np.ndarray
+    code: np.ndarray
+    code_levels: np.ndarray
+    data_level: np.ndarray
+    bit_clock: np.ndarray
+    rf: np.ndarray
+    limited: np.ndarray
+    data_clock: np.ndarray
+    vdd: float
+
+
+def read_record(path: Path, vdd: float) -> Record:
+    table = waves.read_table(path, COLUMNS)
+    names = list(table)
+    # the three differential columns follow bit_clock, under the expressions that made them
+    tail = names[names.index("bit_clock") + 1:]
+    if len(tail) != 3:
+        raise ValueError(f"{path} needs rf, limited and data clock columns after bit_clock")
+    levels = np.stack([table[f"code_{bit}"] for bit in range(6)], axis=1)
+    code = (levels > vdd / 2).astype(int) @ (1 << np.arange(6))
+    return Record(time=table["time"], data=table["data"], code=code, code_levels=levels,
+                  data_level=table["data_level"], bit_clock=table["bit_clock"],
+                  rf=table[tail[0]], limited=table[tail[1]], data_clock=table[tail[2]], vdd=vdd)
+
+
+def unknown_code(record: Record, after: float) -> bool:
+    """True where a code bit stays between the rails, as a bridge shows an x, after a settling time.
+
+    A bridge edge passes through the middle in about 50 ps, so only a level held there for 200 ps
+    counts.
+    """
+    window = record.time > after
+    levels = record.code_levels[window]
+    middle = ((levels > 0.3 * record.vdd) & (levels < 0.7 * record.vdd)).any(axis=1)
+    longest, start = 0.0, None
+    for time, flag in zip(record.time[window], middle):
+        if flag and start is None:
+            start = time
+        elif not flag and start is not None:
+            longest = max(longest, time - start)
+            start = None
+    if start is not None:
+        longest = max(longest, record.time[-1] - start)
+    return longest > 200e-12
+
+
+def circular_median(offsets, period: float) -> float:
+    """Median of offsets taken modulo a period, centred where they cluster."""
+    phases = np.mod(offsets, period)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases / period)))
+    centre = np.mod(angle / (2 * np.pi) * period, period)
+    spread = np.mod(phases - centre + period / 2, period) - period / 2
+    return float(np.mod(centre + np.median(spread), period))
+
+
+def preceding(events, times) -> np.ndarray:
+    """For each time, the latest event at or before it (nan where there is none)."""
+    index = np.searchsorted(events, times, side="right") - 1
+    result = np.full(len(times), np.nan)
+    valid = index >= 0
+    result[valid] = np.asarray(events)[index[valid]]
+    return result
+
+
+def received_bits(record: Record, start: float, end: float) -> tuple[np.ndarray, float, float]:
+    """Half-rate data samples nearest each bit centre at the detector input, between two times.
+
+    Returns the bits, the limiter delay and the output latency that were used.
+    """
+    vdd = record.vdd
+    samples = waves.crossings(record.time, record.data_clock, 0.0, direction=1)
+    if samples.size < 10:
+        raise ValueError("the data clock has too few rising edges")
+
+    data_edges = waves.crossings(record.time, record.data, vdd / 2)
+    data_edges = data_edges[data_edges > samples[0]]
+    if data_edges.size < 4:
+        raise ValueError("the data output does not switch")
+    latency = circular_median(data_edges - preceding(samples, data_edges), PERIOD)
+
+    bit_edges = waves.crossings(record.time, record.bit_clock, vdd / 2, direction=1)
+    flips = waves.crossings(record.time, record.data_level, 0.0)
+    if bit_edges.size < 4 or flips.size < 2:
+        raise ValueError("the bit clock or the bench's data does not switch")
+    flips = flips[flips > bit_edges[0]]
+    launch = float(np.median(flips - preceding(bit_edges, flips)))
+
+    carrier_in = waves.crossings(record.time, record.rf, 0.0)
+    carrier_out = waves.crossings(record.time, record.limited, 0.0)
+    carrier_out = carrier_out[carrier_out > carrier_in[0]]
+    if carrier_out.size < 10:
+        raise ValueError("the limiter output does not switch")
+    # the limiter's delay is taken to be under half a carrier period
+    limiter_delay = circular_median(carrier_out - preceding(carrier_in, carrier_out), PERIOD / 2)
+
+    bits = []
+    for edge in bit_edges:
+        centre = edge + launch + BIT_PERIOD / 2 + limiter_delay
+        if centre < start:
+            continue
+        nearest = samples[np.argmin(np.abs(samples - centre))]
+        read = nearest + latency + PERIOD / 2
+        if read > end or read > record.time[-1]:
+            break
+        bits.append(int(waves.sample(record.time, record.data, read) > vdd / 2))
+    return np.array(bits, dtype=int), limiter_delay, latency
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", default="demod.dat")
+    parser.add_argument("--settle", type=float, default=30e-9, help="end of reset and settling (s)")
+    args = parser.parse_args(argv)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        record = read_record(Path(args.table), vdd)
+        if unknown_code(record, args.settle):
+            raise ValueError("the controller's code reads x")
+        found = lock.find_lock(record.time, record.code)
+        bits, limiter_delay, latency = received_bits(record, found.reversal_time, record.time[-1])
+        count = prbs.count_errors(bits)
+    except (OSError, ValueError) as error:
+        print(f"demod: {error}", file=sys.stderr)
+        return 1
+    print(f"lock_time_ns = {found.reversal_time * 1e9:.2f}")
+    print(f"lock_code = {found.mean % 64:.2f}")
+    print(f"limiter_delay_ps = {limiter_delay * 1e12:.1f}")
+    print(f"bits = {count.bits}")
+    print(f"errors = {count.errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""Lock of the bang-bang loop from its code record: reversal, unwrapped mean and excursion."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = 64
+LIMIT_CYCLE = 80e-9
+
+
+def unwrap(codes) -> np.ndarray:
+    """Codes summed from their steps, so that a limit cycle across 63 and 0 stays continuous."""
+    values = np.asarray(codes, dtype=float)
+    steps = np.diff(values)
+    steps = (steps + CODES / 2) % CODES - CODES / 2
+    return np.concatenate(([values[0]], values[0] + np.cumsum(steps)))
+
+
+def steps_of(times, codes) -> tuple[np.ndarray, np.ndarray]:
+    """Times and unwrapped values of the code where it changes."""
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if times.size != codes.size or times.size < 2:
+        raise ValueError("code record is empty or its columns differ in length")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("code record is not in time order")
+    changes = np.concatenate(([True], codes[1:] != codes[:-1]))
+    return times[changes], unwrap(codes[changes])
+
+
+@dataclass
+class Lock:
+    reversal_time: float
+    end_time: float
+    mean: float
+
+
+def find_lock(times, codes, cycle: float = LIMIT_CYCLE) -> Lock:
+    """First reversal of the code's direction, then the mean over a whole limit cycle after it.
+
+    The mean is the time average of the unwrapped code from the reversal to the end of the first
+    whole cycle at least `cycle` long, so a half-code mean is kept.
+    """
+    step_times, values = steps_of(times, codes)
+    directions = np.sign(np.diff(values))
+    reversal = None
+    for index in range(1, directions.size):
+        if directions[index] != directions[index - 1]:
+            reversal = index
+            break
+    if reversal is None:
+        raise ValueError("the code never reverses, so the loop did not lock")
+    start = step_times[reversal]
+    end = start + cycle
+    record_end = float(np.asarray(times)[-1])
+    if end > record_end:
+        raise ValueError(f"record ends {record_end * 1e9:.1f} ns, before a whole limit cycle after the reversal")
+    # extend to the next return to the reversal's value, so the window holds whole cycles
+    later = [t for t, v in zip(step_times, values) if t >= end and v == values[reversal]]
+    if later and later[0] <= record_end:
+        end = later[0]
+    return Lock(reversal_time=float(start), end_time=float(end),
+                mean=time_average(step_times, values, start, end))
+
+
+def time_average(step_times, values, start: float, end: float) -> float:
+    """Average of a piecewise-constant record between two times."""
+    if end <= start:
+        raise ValueError("empty averaging window")
+    edges = np.clip(np.append(step_times, np.inf), start, end)
+    widths = np.diff(edges)
+    return float(np.sum(widths * values) / (end - start))
+
+
+def excursion(times, codes, start: float, end: float) -> tuple[float, float]:
+    """Mean of the code over a window and the largest distance of the code from it."""
+    step_times, values = steps_of(times, codes)
+    mean = time_average(step_times, values, start, end)
+    inside = (step_times >= start) & (step_times < end)
+    held = values[np.searchsorted(step_times, start, side="right") - 1]
+    visited = np.append(values[inside], held)
+    return mean, float(np.max(np.abs(visited - mean)))
+
+
+def start_offset(start_code: float, lock_mean: float) -> float:
+    """Distance of a start code from the locked mean, the shorter way round the 64 codes."""
+    distance = abs(start_code - lock_mean) % CODES
+    return float(min(distance, CODES - distance))

@@ -1,0 +1,109 @@
+"""Step size and INL of an interpolator phase sweep written by benches/interpolator_sweep.sp."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+CODES = 64
+IDEAL_STEP_DEG = 360.0 / CODES
+SWEEP_FILE = "interpolator_sweep.txt"
+HARMONIC = "third_harmonic_pct"
+
+
+class SweepError(Exception):
+    pass
+
+
+def read_sweep(path: Path):
+    """Phases in degrees by code, and the summing-node third harmonic if the deck wrote one."""
+    if not path.exists():
+        raise SweepError(f"{path} missing: the deck did not write its sweep")
+    phases, harmonic = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise SweepError(f"{path}:{number}: expected two fields, got {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number: {fields[1]!r}") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{path}:{number}: not finite: {fields[1]!r}")
+        if fields[0] == HARMONIC:
+            harmonic = value
+            continue
+        try:
+            code = int(fields[0])
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a code: {fields[0]!r}") from None
+        if not 0 <= code < CODES or code in phases:
+            raise SweepError(f"{path}:{number}: code {code} out of range or repeated")
+        # the deck writes phases in [0, 360); anything else is a failed measurement
+        if not 0.0 <= value < 360.0:
+            raise SweepError(f"{path}:{number}: phase {value} of code {code} outside 0..360")
+        phases[code] = value
+    if len(phases) != CODES:
+        raise SweepError(f"{path}: {len(phases)} of {CODES} codes")
+    return [phases[code] for code in range(CODES)], harmonic
+
+
+def steps(phases):
+    """Phase step from each code to the next, the last one from code 63 back to 0."""
+    result = []
+    for code in range(CODES):
+        step = (phases[(code + 1) % CODES] - phases[code]) % 360.0
+        # a step past half a cycle is taken as a step backwards
+        if step > 180.0:
+            step -= 360.0
+        result.append(step)
+    return result
+
+
+def figures(phases):
+    """min_step_deg, max_step_deg and inl_deg of a 64-code sweep."""
+    step = steps(phases)
+    unwrapped = [phases[0]]
+    for value in step[:-1]:
+        unwrapped.append(unwrapped[-1] + value)
+    error = [phase - IDEAL_STEP_DEG * code for code, phase in enumerate(unwrapped)]
+    mean = sum(error) / len(error)
+    return {
+        "min_step_deg": min(step),
+        "max_step_deg": max(step),
+        "inl_deg": max(abs(value - mean) for value in error),
+    }
+
+
+def printed(log: Path, name: str) -> bool:
+    if not log.exists():
+        return False
+    prefix = name + " "
+    return any(line.strip().startswith(prefix) and "=" in line
+               for line in log.read_text(errors="replace").splitlines())
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?",
+                        default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder of the deck (default: $SIGNOFF_DIR, else the current one)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        phases, harmonic = read_sweep(folder / SWEEP_FILE)
+    except SweepError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(phases).items():
+        print(f"{name} = {value:.4f}")
+    if harmonic is not None and not printed(folder / "run.log", HARMONIC):
+        print(f"{HARMONIC} = {harmonic:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from seizecarrier.lock import excursion, find_lock, start_offset, unwrap
+
+CYCLE = 1 / 175e6
+
+
+def record(path):
+    """Codes held for one controller cycle each."""
+    times = np.arange(len(path)) * CYCLE
+    return times, np.array(path) % 64
+
+
+def limit_cycle(centre, repeats):
+    # -4..+3 about a half-code mean, 14 cycles
+    shape = [0, 1, 2, 3, 2, 1, 0, -1, -2, -3, -4, -3, -2, -1]
+    return [centre + step for step in shape * repeats]
+
+
+def approach(start, centre):
+    return list(range(start, centre))
+
+
+def test_mean_of_limit_cycle_is_half_code():
+    times, codes = record(approach(20, 30) + limit_cycle(30, 3))
+    lock = find_lock(times, codes)
+    assert lock.mean == pytest.approx(29.5, abs=0.01)
+
+
+def test_limit_cycle_across_63_to_0():
+    times, codes = record(approach(50, 62) + limit_cycle(62, 3))
+    lock = find_lock(times, codes)
+    assert lock.mean % 64 == pytest.approx(61.5, abs=0.01)
+    assert start_offset(lock.mean - 14, lock.mean) == pytest.approx(14)
+
+
+def test_approach_from_above():
+    times, codes = record(list(range(45, 30, -1)) + limit_cycle(30, 3))
+    assert find_lock(times, codes).mean == pytest.approx(29.5, abs=0.01)
+
+
+def test_no_reversal_fails():
+    times, codes = record(list(range(0, 40)))
+    with pytest.raises(ValueError):
+        find_lock(times, codes)
+
+
+def test_short_record_fails():
+    times, codes = record(approach(20, 30) + limit_cycle(30, 1)[:8])
+    with pytest.raises(ValueError):
+        find_lock(times, codes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_excursion_finds_worst_side(order):
+    path = [30] * 10 + [30 + 7 * order] + [30] * 10
+    times, codes = record(path)
+    mean, worst = excursion(times, codes, 0, times[-1])
+    assert worst == pytest.approx(7 - abs(mean - 30), abs=0.5)
+    assert worst > 6
+
+
+def test_unwrap_keeps_direction():
+    assert list(unwrap([62, 63, 0, 1])) == [62, 63, 64, 65]
+    assert list(unwrap([1, 0, 63])) == [1, 0, -1]
+
+
+def test_start_offset_both_ways():
+    assert start_offset(10, 60.5) == pytest.approx(13.5)
+    assert start_offset(60.5, 10) == pytest.approx(13.5)
