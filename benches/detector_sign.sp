@@ -1,0 +1,100 @@
+detector sign at 15 to 75 degrees either side of lock
+
+.param carrier=1.4e9
+.param period={1/carrier}
+.param bit={9/(4*carrier)}
+.param pin_vpp=0.05
+.param edge=125p
+.param clock_delay=0
+
+vsupply vdd 0 {vdd}
+
+* tail bias, 100 uA into a diode at the tail density
+ibias vdd tail_bias 100u
+xdiode tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bpsk carrier, 100 ps phase flips, from 2 x 50 ohm with pin_vpp across the pins
+vpattern pattern 0 pwl(0 1 {5*bit-50p} 1 {5*bit+50p} -1 {6*bit-50p} -1 {6*bit+50p} 1 {7*bit-50p} 1
++ {7*bit+50p} -1 {9*bit-50p} -1 {9*bit+50p} 1 {11*bit-50p} 1 {11*bit+50p} -1 {12*bit-50p} -1
++ {12*bit+50p} 1 {15*bit-50p} 1 {15*bit+50p} -1)
+brf_p source_p 0 v={vdd/2 + pin_vpp/2*sin(2*pi*carrier*time)*v(pattern)}
+brf_n source_n 0 v={vdd/2 - pin_vpp/2*sin(2*pi*carrier*time)*v(pattern)}
+rsource_p source_p rf_p 50
+rsource_n source_n rf_n 50
+
+* edge and data clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%
+vedge_p edge_source_p 0 pulse({vdd-0.3} {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period})
+vedge_n edge_source_n 0 pulse({vdd} {vdd-0.3} {clock_delay} {edge} {edge} {period/2-edge} {period})
+vdata_p data_source_p 0 pulse({vdd-0.3} {vdd} {clock_delay+period/4} {edge} {edge} {period/2-edge} {period})
+vdata_n data_source_n 0 pulse({vdd} {vdd-0.3} {clock_delay+period/4} {edge} {edge} {period/2-edge} {period})
+redge_p edge_source_p edge_clock_p 200
+redge_n edge_source_n edge_clock_n 200
+rdata_p data_source_p data_clock_p 200
+rdata_n data_source_n data_clock_n 200
+
+xlimiter rf_p rf_n data_p data_n tail_bias vdd 0 limiter
+
+.include $ROOT/circuits/phase_detector.sp
+xdetector data_p data_n edge_clock_p edge_clock_n data_clock_p data_clock_n tail_bias
++ rise_data_p rise_data_n rise_late_p rise_late_n late_full_p late_full_n demod_p demod_n vdd 0 phase_detector
+
+* cml_to_cmos stand-in on each tap, input pair and source followers
+xdata_pair_p vdd rise_data_p data_pair 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdata_pair_n vdd rise_data_n data_pair 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdata_pair_tail data_pair tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdata_follower_p vdd rise_data_p data_follower_p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdata_follower_n vdd rise_data_n data_follower_n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdata_sink_p data_follower_p tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdata_sink_n data_follower_n tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlate_pair_p vdd rise_late_p late_pair 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlate_pair_n vdd rise_late_n late_pair 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlate_pair_tail late_pair tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlate_follower_p vdd rise_late_p late_follower_p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlate_follower_n vdd rise_late_n late_follower_n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlate_sink_p late_follower_p tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlate_sink_n late_follower_n tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+save data_p data_n late_full_p late_full_n xdetector.edge_p xdetector.edge_n
+let period = 1/1.4e9
+let half = period/2
+let edge = 125e-12
+echo "# offset_deg late_full_mv" > detector_sign.txt
+
+* lock search: the first five bits carry no flip
+tran 1p 7n
+let carrier_difference = v(data_p) - v(data_n)
+let clock_difference = v(xdetector.edge_p) - v(xdetector.edge_n)
+meas tran carrier_cross when carrier_difference=0 cross=1 td=5n > /dev/null
+meas tran clock_cross when clock_difference=0 rise=1 td=5n > /dev/null
+let limiter_delay = carrier_cross - half*floor(carrier_cross/half)
+let buffer_delay = clock_cross - edge/2 - period*floor((clock_cross - edge/2)/period)
+
+* the lock is the detector's own edge clock, after its buffer, on a crossing of the
+* limited carrier, because the data clock passes through an equal buffer.
+let misalignment = clock_cross - carrier_cross
+let misalignment = misalignment - half*floor(misalignment/half + 0.5)
+let lock_delay = 0 - misalignment
+set lock_delay = $&lock_delay
+let limiter_delay_ps = 1e12*limiter_delay
+let buffer_delay_ps = 1e12*buffer_delay
+echo "limiter_delay_ps = $&limiter_delay_ps"
+echo "clock_buffer_delay_ps = $&buffer_delay_ps"
+
+* each point is a new plot, so the lock is carried in a variable.
+foreach offset 15 30 45 60 75 -15 -30 -45 -60 -75
+  let period = 1/1.4e9
+  let delay = $lock_delay + ($offset)*period/360
+  let delay = delay - period*floor(delay/period)
+  alterparam clock_delay=$&delay
+  reset
+  tran 1p 16n
+  let late_difference = v(late_full_p) - v(late_full_n)
+  let late_mean = 0
+  meas tran late_mean avg late_difference from=4n to=16n > /dev/null
+  let late_mv = 1000*late_mean
+  echo "$offset $&late_mv" >> detector_sign.txt
+end
+.endc
+.end
