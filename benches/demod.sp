@@ -6,7 +6,7 @@ whole demodulator from reset at 50 mvpp
 .param carrier = 1.4e9
 .param period = {1 / carrier}
 .param bit_period = {9 / (4 * carrier)}
-.param carrier_phase = 0
+.param carrier_phase = 90
 .param preset_code = 0
 .param preset_until = 0
 .param reset_until = 20n
@@ -97,15 +97,13 @@ xload_late controller_clock late 0 0 vdd vdd late_flop sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 shell iverilog -g2012 -o bench_logic.vvp $ROOT/rtl/controller.sv $ROOT/rtl/controller_cosim.sv $ROOT/benches/prbs7.sv $ROOT/benches/bench_logic.sv
-save time data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock rf_p rf_n
-+ xdut.limited_p xdut.limited_n xdut.xdetector.clock_p xdut.xdetector.clock_n vdd vcore#branch
+save time data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock rf_p rf_n xdut.limited_p xdut.limited_n xdut.xdetector.clock_p xdut.xdetector.clock_n vdd vcore#branch
 tran 2p $&stop_time 0 20p
 meas tran core_current avg vcore#branch from=$&power_from to=$&stop_time
 let power_mw = -core_current * supply * 1000
 echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata demod.dat data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock
-+ v(rf_p)-v(rf_n) v(xdut.limited_p)-v(xdut.limited_n) v(xdut.xdetector.clock_p)-v(xdut.xdetector.clock_n)
+wrdata demod.dat data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock v(rf_p)-v(rf_n) v(xdut.limited_p)-v(xdut.limited_n) v(xdut.xdetector.clock_p)-v(xdut.xdetector.clock_n)
 .endc
 .end

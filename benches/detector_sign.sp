@@ -9,9 +9,12 @@ detector sign at 15 to 75 degrees either side of lock
 
 vsupply vdd 0 {vdd}
 
-* tail bias, 100 uA into a diode at the tail density
-ibias vdd tail_bias 100u
-xdiode tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* swing bias from 100 uA through 1 mohm and vdd - 0.3 v through 10 kohm
+ibias 0 bias_current 100u
+rbias_source bias_current 0 1meg
+vreference reference_source 0 {vdd - 0.3}
+rreference reference_source swing_reference 10k
+xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * bpsk carrier, 100 ps phase flips, from 2 x 50 ohm with pin_vpp across the pins
 vpattern pattern 0 pwl(0 1 {5*bit-50p} 1 {5*bit+50p} -1 {6*bit-50p} -1 {6*bit+50p} 1 {7*bit-50p} 1

@@ -5,9 +5,12 @@ interpolator phase over the 64 codes
 
 vsupply vdd 0 {vdd}
 
-* tail bias, 100 uA into a diode at the tail density
-ibias vdd tail_bias 100u
-xdiode tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* swing bias from 100 uA through 1 mohm and vdd - 0.3 v through 10 kohm
+ibias 0 bias_current 100u
+rbias_source bias_current 0 1meg
+vreference reference_source 0 {vdd - 0.3}
+rreference reference_source swing_reference 10k
+xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * quadrature clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%
 * clock_180 and clock_270 start high, so the operating point sits at the clocks' common mode

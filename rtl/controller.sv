@@ -16,7 +16,7 @@ module controller (
     localparam logic [5:0] EdgeLead = 6'd16;
 
     logic       late_meta, late_sync;
-    logic [2:0] history;
+    logic [1:0] history;
     logic [5:0] next_code;
     logic       step_down;
 
@@ -32,7 +32,7 @@ module controller (
     endfunction
 
     // majority of the last three synchronised samples
-    assign step_down = (history[0] & history[1]) | (history[1] & history[2]) | (history[0] & history[2]);
+    assign step_down = (late_sync & history[0]) | (history[0] & history[1]) | (late_sync & history[1]);
 
     assign next_code = preset_load ? preset_code : step_down ? code - 6'd1 : code + 6'd1;
 
@@ -41,14 +41,14 @@ module controller (
         if (!reset_n) begin
             late_meta <= 1'b0;
             late_sync <= 1'b0;
-            history   <= 3'b000;
+            history   <= 2'b00;
             code      <= preset_code;
             {data_sign_i, data_sign_q, data_unit} <= decode(preset_code);
             {edge_sign_i, edge_sign_q, edge_unit} <= decode(preset_code - EdgeLead);
         end else begin
             late_meta <= late;
             late_sync <= late_meta;
-            history   <= {history[1:0], late_sync};
+            history   <= {history[0], late_sync};
             code      <= next_code;
             {data_sign_i, data_sign_q, data_unit} <= decode(next_code);
             {edge_sign_i, edge_sign_q, edge_unit} <= decode(next_code - EdgeLead);

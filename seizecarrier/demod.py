@@ -132,12 +132,13 @@ def received_bits(record: Record, start: float, end: float) -> tuple[np.ndarray,
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", default="demod.dat")
+    parser.add_argument("table", nargs="?", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "demod.dat")
     parser.add_argument("--settle", type=float, default=30e-9, help="end of reset and settling (s)")
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        record = read_record(Path(args.table), vdd)
+        record = read_record(args.table, vdd)
         if unknown_code(record, args.settle):
             raise ValueError("the controller's code reads x")
         found = lock.find_lock(record.time, record.code)

@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each note records a design failure met while building the first circuit, its cause and its fix.
+Figures name the bench and corner that showed them (``signoff sim`` on the schematic).
+
+Limiter
+-------
+
+Gain short of 26 dB
+   The first cut gave 18.0 dB at tt and 20.3 dB at ss_hot (limiter_gain). The pairs' output
+   conductance at L 0.15 cost about 20%, each coupling divider 1.1 to 1.5 dB, and poles near 2 to
+   3 GHz the rest, so the (gm/ID)(swing/2) estimate of the plan is a DC figure only. Each stage
+   now carries a small cross-coupled pair (0.2 mA) that cancels part of its load conductance, the
+   couplings are 1 pF and stage 2 has a smaller pair. The gain is 26.2 to 32.8 dB over the corners.
+   The boost tilts the response: the gain peaks 6 to 12 dB above its 1.4 GHz value near 100 MHz.
+
+Tail current low
+   Tail fingers of W 5 gave 8% less current than the W 10 reference diode. The fingers are W 10.
+
+Duty-cycle error of the third stage
+   With a W 40 third-stage pair the 3-sigma duty-cycle error at tt was about 8 degrees, almost all
+   from stage 3 itself. Its pair is W 80, which gives about 7 degrees (limiter_duty, 20 seeds).
+
+Phase detector
+--------------
+
+Taps toggled every carrier cycle
+   rise_late and rise_data toggled at 1.4 GHz because the latch's regenerating pair (W 10, loop
+   gain about 1.5) held only 0.2 V and sagged towards the opposing input, so each slave lost the
+   race when its master opened. The regenerating pair is W 24 (loop gain about 2) and the sampling
+   pairs W 16, and both taps hold a steady 0.26 V.
+
+Clock pairs did not steer fully
+   Clock pairs of W 12 at 0.6 mA left current in the tracking side on a 0.27 V clock. Clock and
+   select pairs are W 20 and the buffer input pairs W 24.
+
+Lock value lost between points
+   After ``reset`` each ``tran`` starts a new plot, so the lock vector of detector_sign vanished and
+   every point read the same. The lock is carried in a ``set`` variable.
+
+Interpolator
+------------
+
+Drive moved with code
+   With sine drive the INL was still 1.57 degrees because core pairs that are on and off load the
+   buffer differently. The core devices are 0.55 um per unit weight, the buffer loads 280 ohm at
+   400 uA a side, and the series pole is in front of the buffer.
+
+Gate-to-drain coupling
+   The core pairs' gate-to-drain capacitance delayed mid-quadrant codes. Four neutralisation
+   devices connect each core gate to the opposite summing node.
+
+Unit currents off at narrow widths
+   The kit's current per width falls by up to 13% below W 5, so the end units were 5% strong. Tail
+   widths are set at tt for equal current per weight, leaving up to 3% at the other corners.
+
+Output swing at ss_hot
+   The output stage reaches 248 mV of the 300 mV swing mid-quadrant at ss_hot. A wider gain stage
+   and output pair raised it from 191 mV, at the cost of the ff_cold INL (2.9 to 3.3 degrees). It
+   is left there, and the detector's clock buffers restore the level.
+
+First-period phase error
+   The phase taken in the first period was 1 degree off because the circuit had not settled from
+   its operating point. clock_180 and clock_270 start high, and the crossing is taken after 1.35 ns.
+
+CML-to-CMOS converter
+---------------------
+
+Pulses distorted at tt
+   With 200 uA tails and regular-threshold inverters the 714 ps pulses came out 529 and 898 ps,
+   because the amplifier swung only 0.15 V about the inverter's threshold. The tails carry 400 uA.
+
+No pulses at ss_cold and ff_cold
+   The PMOS tail, with 0.35 to 0.45 V across it against 1.3 V on its reference, gave 15 to 20%
+   less current than the NMOS tail, and the difference pulled the idle output 0.25 V off the
+   threshold. The PMOS tail is W 92 and the threshold replica four times the first inverter.
+
+Slow falling edge at ss_cold
+   A regular-threshold first inverter at 1.71 V and -40 C sits near weak inversion, so its falling
+   edge took 500 ps. The first inverter and its replica are lvt.
+
+Pulse widths at ss_hot
+   100 uA followers slewed the lvt PMOS gates for about 300 ps. The followers carry 200 uA.
+
+Swing bias
+----------
+
+Servo amplifier in triode
+   The first servo had an NMOS pair at the 1.5 V swing reference driving tail_bias (0.8 V)
+   directly, so its output device had 0.1 V across it and the loop gain was 4.6 dB (bias_loop,
+   tt, replica swing 142 mV). The amplifier now drives a PMOS source that feeds a diode at the tail
+   density, whose gate is tail_bias.
+
+pfet_01v8 too weak
+   pfet_01v8 carries 1.2 uA/um at 1.08 V of gate drive at L 0.5 (threshold near 1 V), so the
+   first PMOS source gave 21 uA. The bias PMOS devices are pfet_01v8_lvt.
+
+Controller and benches
+----------------------
+
+d_cosim hung
+   A d_cosim output vector wider than 32 bits hung ngspice at the first change of the outputs.
+   The wrapper has three output vectors of 6, 18 and 18 bits.
+
+Second Icarus instance refused
+   libvvp runs one simulation in a process, so a second d_cosim instance for the bench's PRBS
+   source failed with "This VVP simulation has already run". The controller and the PRBS source
+   share one bench-level top.
+
+Analysis run twice
+   In batch mode a ``.tran`` line runs before the ``.control`` section, so the co-simulation ran
+   once before its model was compiled and could not run again. The transient is started from the
+   ``.control`` section, with its stop time passed by ``.csparam``.
+
+Limit cycle of 12 codes
+   The first whole-circuit run at tt locked and received 173 bits without error, but its limit
+   cycle spanned 12 codes (57 to 4) over 24 controller cycles. The majority was taken over three
+   samples behind the synchroniser, which added a cycle of delay to the two synchronising flops.
+   The majority now takes the synchroniser's output and the two samples before it.

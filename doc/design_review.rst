@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, from the requirements and the plan alone,
+by hand calculation and by working concrete cases through it. A second review of the plan added
+three cases (R2-1 to R2-3). Each finding below gives the failing case, the fix built into the
+first circuit, and the run that covers it. Status is that of the runs named in the README's table
+of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - DR-1
+     - The half-rate taps are latches. While transparent they pass the opposite crossing's sample,
+       and a controller phase-locked at 1.4 GHz/8 reads that wrong half at a fixed point of every
+       cycle, so the loop settles off lock.
+     - serious
+     - Both taps are retimed by slave latches on the opposite phase, with equal dummy slaves on
+       the sister latches.
+     - acquire rows (run at tt, see README). The run reading the late tap at 16 phases of the
+       175 MHz clock is not built yet and stands in the pending list.
+   * - DR-2
+     - A 300 mV stage reaches only 0.15 gm/ID of gain, so three stages give 15 to 20 dB and the
+       latch offsets count at the input at 20 mVpp.
+     - serious
+     - Stages 1 and 2 swing 600 mV. Because output conductance, the coupling dividers and the poles
+       still left 20 dB at ss_hot, each stage also carries a small cross-coupled pair that cancels
+       part of its load conductance (loop gain 0.36 to 0.69, so no stage latches).
+     - limiter_gain at every corner: 26.2 dB at tt, 28.1 dB at ss_hot, 32.8 dB at ss_cold,
+       31.4 dB at ff_cold. Held by the project's own row limiter_gain (at least 26 dB).
+   * - DR-3
+     - The offset budget counted only the input pair. With stages 2 and 3, the loads and the
+       latches, 3 sigma at 20 mVpp costs 52 degrees of duty cycle.
+     - serious
+     - MIM coupling and bias resistors at the input and between stages (11 MHz corner), so only
+       the first stage that limits and the latches add duty-cycle error.
+     - detector_sign with 20 seeds; limiter_duty with 20 seeds at every corner (rms 1.2 to 2.3
+       degrees, 3 sigma about 7 degrees at tt against a 10 degree chain budget).
+   * - DR-4
+     - Sharp 300 mV clocks fully steer the interpolator pairs, so the arctangent law fails and
+       the INL reaches 8 to 9.7 degrees at ff_cold.
+     - serious
+     - Degenerated input buffers with three poles at or below 2 GHz, core pairs driven at about
+       100 mV, one small pair per unit scaled with its weight so that every unit's output follows
+       its current.
+     - interpolator_sweep at every corner, which also prints the summing node's third harmonic
+       (3.0% at tt, 4.6% at ff_cold).
+   * - DR-5
+     - With NMOS and PMOS pairs on one input the converter cannot be biased at ss_cold.
+     - serious
+     - The NMOS pair takes the tap, the pfet_01v8_lvt pair takes it through NMOS source followers
+       near 0.6 V, every tail keeps at least 0.33 V at ss_cold.
+     - converter_pulse at every corner: 714 ps pulses pass at all four; whole-circuit rows at
+       ss_cold.
+   * - DR-6
+     - DETFF3 clocked by unshifted SQ has no headroom under its clock pair.
+     - serious
+     - SQ passes through a level-shifting buffer, SI through an equal dummy buffer.
+     - detector_sign, acquire at ss_cold.
+   * - DR-7
+     - A lock read at 120 ns lies up to 3.5 codes from the mean, an integer restart misses the
+       start rows, and a limit cycle across 63 to 0 averages to about 27.
+     - serious
+     - The search run starts at the predicted code and lasts until a whole limit cycle of at least
+       80 ns follows the first reversal. The code is unwrapped by summing its steps and its time
+       average over the cycle is the lock code. Restarts are at floor(mean) - 14 and
+       ceil(mean) + 14, or the nearest code for hold.
+     - acquire_start and hold_start rows; unit tests of the lock estimator, one cycle across 63
+       to 0.
+   * - DR-8
+     - Default bridge thresholds let Icarus see x and two edges a cycle.
+     - moderate
+     - Every bridge into d_cosim has in_low = in_high = VDD/2 and 20 ps delays. A run whose code
+       holds a mid-rail level for 200 ps after reset fails.
+     - demod, acquire and hold (the check and its unit test).
+   * - DR-9
+     - About 9 us of whole-circuit simulation against a 30-minute CI aim.
+     - moderate
+     - The first whole netlist's speed was measured (README). Planted circuit faults are to aim at
+       block rows.
+     - README, simulation speed and CI time.
+   * - DR-10
+     - The limit cycle was counted in nominal steps.
+     - moderate
+     - The budget counts four codes at the largest local step.
+     - interpolator_sweep max step and acquire_excursion.
+   * - R2-1
+     - A data output stuck at 0 or 1 seeds the PRBS register with zeros in one polarity, which
+       then predicts all zeros and counts no error.
+     - serious
+     - The error counter skips a polarity whose seed is all zeros.
+     - unit tests with constant 0 and constant 1 streams, which must fail.
+   * - R2-2
+     - The start-up row passes when the bias never starts, because the final swing is then 0 V
+       and the settling time 0 us.
+     - serious
+     - bias_startup also prints the final replica swing, held by the project's own row
+       bias_final_swing (270 to 330 mV).
+     - bias_startup at every corner.
+   * - R2-3
+     - Only the interpolator core would be drawn, so extracted rows would omit the buffers and the
+       output stage whose wiring sets the I and Q phases.
+     - moderate
+     - The whole interpolator cell, with its buffers, quadrant select, core and output stage, is
+       to be drawn and swept extracted.
+     - Not built yet; the interpolator layout stands in the pending list with this rule.
