@@ -1,5 +1,3 @@
-* level-shifting cml clock buffer, 1 ma
-
 .subckt cml_buffer in_p in_n out_p out_n tail_bias vdd vss
 
 * the shift resistor carries the whole tail, so the outputs sit 0.45 v below vdd

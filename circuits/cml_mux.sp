@@ -1,5 +1,3 @@
-* cml 2:1 mux, 0.6 ma, passes a while select_p is high
-
 .subckt cml_mux a_p a_n b_p b_n select_p select_n out_p out_n tail_bias vdd vss
 
 * loads, 500 ohm for 300 mv at 0.6 ma
@@ -12,7 +10,7 @@ xa_n out_p a_n side_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd
 xb_p out_n b_p side_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xb_n out_p b_n side_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* select pair, gm/id 13 at 0.3 ma per side
+* select pair, gm/id 13 at 0.3 ma per side, passes a while select_p is high
 xs_p side_a select_p tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xs_n side_b select_n tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

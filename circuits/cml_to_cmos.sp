@@ -1,5 +1,3 @@
-* cml to cmos converter, complementary amplifier and inverters
-
 .subckt cml_to_cmos in_p in_n bias_n bias_p out vdd vss
 
 * level shift for the pmos pair

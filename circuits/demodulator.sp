@@ -1,5 +1,3 @@
-* whole demodulator, blocks wired with estimated wire loads
-
 .subckt demodulator rf_p rf_n clock_0 clock_90 clock_180 clock_270 bias_current swing_reference
 + data_sign_i data_sign_q data_unit_0 data_unit_1 data_unit_2 data_unit_3 data_unit_4 data_unit_5
 + data_unit_6 data_unit_7 data_unit_8 data_unit_9 data_unit_10 data_unit_11 data_unit_12 data_unit_13

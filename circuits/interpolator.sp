@@ -1,5 +1,3 @@
-* phase interpolator, 16 arctangent-weighted units per quadrant
-
 * one steering unit; its pairs are scaled by the weight so that every pair runs at one density
 * and its signal current follows the weight
 .subckt interpolator_unit i_p i_n q_p q_n select sum_p sum_n tail_bias vdd vss weight=1 tail_width=3.75

@@ -1,5 +1,3 @@
-* half-rate bang-bang phase detector
-
 .subckt phase_detector data_p data_n edge_clock_p edge_clock_n data_clock_p data_clock_n tail_bias
 + rise_data_p rise_data_n rise_late_p rise_late_n late_full_p late_full_n demod_p demod_n vdd vss
 

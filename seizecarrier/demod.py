@@ -23,6 +23,7 @@ DIFFERENTIAL = ["rf", "limited", "data_clock"]
 class Record:
     time: np.ndarray
     data: np.ndarray
+    late: np.ndarray
     code: np.ndarray
     code_levels: np.ndarray
     data_level: np.ndarray
@@ -42,7 +43,7 @@ def read_record(path: Path, vdd: float) -> Record:
         raise ValueError(f"{path} needs rf, limited and data clock columns after bit_clock")
     levels = np.stack([table[f"code_{bit}"] for bit in range(6)], axis=1)
     code = (levels > vdd / 2).astype(int) @ (1 << np.arange(6))
-    return Record(time=table["time"], data=table["data"], code=code, code_levels=levels,
+    return Record(time=table["time"], data=table["data"], late=table["late"], code=code, code_levels=levels,
                   data_level=table["data_level"], bit_clock=table["bit_clock"],
                   rf=table[tail[0]], limited=table[tail[1]], data_clock=table[tail[2]], vdd=vdd)
 
@@ -66,6 +67,23 @@ def unknown_code(record: Record, after: float) -> bool:
     if start is not None:
         longest = max(longest, record.time[-1] - start)
     return longest > 200e-12
+
+
+def late_phase_spread(record: Record, after: float, phases: int = 16) -> tuple[int, int]:
+    """Controller cycles in which the late tap reads differently at phases spread over a carrier period.
+
+    Returns the cycles that disagree and the cycles read. The controller clock rises at an eighth
+    of a carrier period in every eighth period, as the bench makes it.
+    """
+    first = int(np.ceil((after - PERIOD / 8) / CONTROLLER_PERIOD))
+    last = int((record.time[-1] - PERIOD - PERIOD / 8) / CONTROLLER_PERIOD)
+    if last <= first:
+        raise ValueError("too short a record to read the late tap")
+    edges = PERIOD / 8 + CONTROLLER_PERIOD * np.arange(first, last)
+    reads = np.array([waves.sample(record.time, record.late, edges + k * PERIOD / phases) > record.vdd / 2
+                      for k in range(phases)])
+    disagree = ~(reads == reads[0]).all(axis=0)
+    return int(disagree.sum()), int(edges.size)
 
 
 def circular_median(offsets, period: float) -> float:
@@ -144,6 +162,7 @@ def main(argv=None) -> int:
         found = lock.find_lock(record.time, record.code)
         bits, limiter_delay, latency = received_bits(record, found.reversal_time, record.time[-1])
         count = prbs.count_errors(bits)
+        spread, cycles = late_phase_spread(record, args.settle)
     except (OSError, ValueError) as error:
         print(f"demod: {error}", file=sys.stderr)
         return 1
@@ -152,6 +171,8 @@ def main(argv=None) -> int:
     print(f"limiter_delay_ps = {limiter_delay * 1e12:.1f}")
     print(f"bits = {count.bits}")
     print(f"errors = {count.errors}")
+    print(f"late_phase_disagreements = {spread}")
+    print(f"late_cycles_read = {cycles}")
     return 0
 
 

@@ -30,7 +30,7 @@ def synthetic(delay=150e-12, latency=200e-12, length=120e-9, flip_output=False):
     for sample_time, value in zip(samples, values):
         data[time >= sample_time + latency] = VDD if value else 0.0
     levels = np.zeros((time.size, 6))
-    return demod.Record(time=time, data=data, code=np.zeros(time.size, dtype=int), code_levels=levels,
+    return demod.Record(time=time, data=data, late=data.copy(), code=np.zeros(time.size, dtype=int), code_levels=levels,
                         data_level=data_level, bit_clock=bit_clock, rf=rf, limited=limited,
                         data_clock=data_clock, vdd=VDD)
 
@@ -94,3 +94,19 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(ValueError):
         demod.read_record(garbled, VDD)
     assert demod.main([str(tmp_path / "none.dat")]) == 1
+
+
+def test_late_phase_spread_counts_a_glitch():
+    record = synthetic(length=60e-9)
+    # one real change, inside the 16 reads of the sixth controller cycle
+    change = PERIOD / 8 + 5 * demod.CONTROLLER_PERIOD + PERIOD / 2
+    steady = np.where(record.time > change, VDD, 0.0)
+    clean = demod.Record(**{**record.__dict__, "late": steady})
+    disagree, cycles = demod.late_phase_spread(clean, 5e-9)
+    assert disagree == 1 and cycles > 5
+    # a stale opposite sample early in every carrier period, as a transparent latch would give
+    glitch = steady.copy()
+    glitch[np.mod(record.time, PERIOD) < 0.2 * PERIOD] = VDD - glitch[np.mod(record.time, PERIOD) < 0.2 * PERIOD]
+    stale = demod.Record(**{**record.__dict__, "late": glitch})
+    disagree, cycles = demod.late_phase_spread(stale, 5e-9)
+    assert disagree == cycles
