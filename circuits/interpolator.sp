@@ -1,5 +1,4 @@
-* one steering unit; its pairs are scaled by the weight so that every pair runs at one density
-* and its signal current follows the weight
+* one steering unit, its pairs scaled by the weight so that every pair runs at one density
 .subckt interpolator_unit i_p i_n q_p q_n select sum_p sum_n tail_bias vdd vss weight=1 tail_width=3.75
 
 * select complement
@@ -7,9 +6,8 @@ xinv_p select_b select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xinv_n select_b select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail at the shared density, about 33 uA times the weight at tt
-* widths are not 3.75 um times the weight because the kit's current per width falls by up to
-* 13% below 5 um; they are set so that the pair gm per weight is equal at tt (within 3% at the
-* other corners)
+* the widths are not 3.75 um times the weight, because the kit's current per width falls by up
+* to 13% below 5 um. They give equal pair gm per weight at tt, within 3% at the other corners.
 xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w={tail_width} l=0.5
 + ad={0.29*tail_width} as={0.29*tail_width} pd={2*tail_width+0.58} ps={2*tail_width+0.58}
 
@@ -19,8 +17,8 @@ xswitch_i source_i select_b tail vss sky130_fd_pr__nfet_01v8 w={1.5*weight} l=0.
 xswitch_q source_q select tail vss sky130_fd_pr__nfet_01v8 w={1.5*weight} l=0.15
 + ad={0.29*1.5*weight} as={0.29*1.5*weight} pd={2*1.5*weight+0.58} ps={2*1.5*weight+0.58}
 
-* core pairs, gm/id 9 at 16 uA a side (tt), 85 mV drive; narrow to keep the code-dependent
-* gate load small
+* core pairs, gm/id 9 at 16 uA a side (tt), 85 mV drive, narrow so that the gate load moves
+* little with code
 xi_p sum_n i_p source_i vss sky130_fd_pr__nfet_01v8 w={0.55*weight} l=0.15
 + ad={0.16*weight} as={0.16*weight} pd={1.1*weight+0.58} ps={1.1*weight+0.58}
 xi_n sum_p i_n source_i vss sky130_fd_pr__nfet_01v8 w={0.55*weight} l=0.15

@@ -118,3 +118,13 @@ Limit cycle of 12 codes
    cycle spanned 12 codes (57 to 4) over 24 controller cycles. The majority was taken over three
    samples behind the synchroniser, which added a cycle of delay to the two synchronising flops.
    The majority now takes the synchroniser's output and the two samples before it.
+
+Errors in one mismatch sample at ss_hot
+   The first whole-circuit sign-off run met every row of the demod, acquire and hold benches at
+   every corner except one: demod in ss_hot mismatch sample 1 counted 79 errors in 167 bits. The
+   data output there equals the sign of the limiter output at every data sampling instant, so the
+   detector and the converter decide correctly. The code's limit cycle grows through the run (1 to
+   6, then 0 to 9, then 0 to 10) instead of holding about 8 codes, and the data sampling phase
+   spreads from 48 to 145 degrees past the limiter output's crossing (5th to 95th percentile,
+   against 61 to 114 in sample 2), so some samples land near a crossing. The cause is not settled
+   yet, and the row stands in the pending list.
