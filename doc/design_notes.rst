@@ -117,7 +117,8 @@ Limit cycle of 12 codes
    The first whole-circuit run at tt locked and received 173 bits without error, but its limit
    cycle spanned 12 codes (57 to 4) over 24 controller cycles. The majority was taken over three
    samples behind the synchroniser, which added a cycle of delay to the two synchronising flops.
-   The majority now takes the synchroniser's output and the two samples before it.
+   The majority now takes the synchroniser's output and the two samples before it, and the limit
+   cycle at tt spans 8 codes (9 to 17) over 15 controller cycles.
 
 Errors in one mismatch sample at ss_hot
    The first whole-circuit sign-off run met every row of the demod, acquire and hold benches at
