@@ -124,8 +124,24 @@ Errors in one mismatch sample at ss_hot
    The first whole-circuit sign-off run met every row of the demod, acquire and hold benches at
    every corner except one: demod in ss_hot mismatch sample 1 counted 79 errors in 167 bits. The
    data output there equals the sign of the limiter output at every data sampling instant, so the
-   detector and the converter decide correctly. The code's limit cycle grows through the run (1 to
-   6, then 0 to 9, then 0 to 10) instead of holding about 8 codes, and the data sampling phase
-   spreads from 48 to 145 degrees past the limiter output's crossing (5th to 95th percentile,
-   against 61 to 114 in sample 2), so some samples land near a crossing. The cause is not settled
-   yet, and the row stands in the pending list.
+   detector and the converter decide correctly, but the loop wanders over codes 0 to 10 and the
+   data sampling phase spreads from 48 to 145 degrees past the crossing.
+
+   The cause is in the interpolator. Every unit has its own small I and Q core pairs, and one
+   unit changes side at each code, so the mismatch offset at the summing node walks with code.
+   At ss_hot the summing node swings only 50 to 55 mV mid-quadrant, and in this sample its offset
+   reaches -29 to -34 mV at codes 5 to 8. The gain and output stages are DC coupled and amplify
+   the offset with the signal, so at the detector's data clock buffer the high phase is lost at
+   codes 5, 7 and 8 (duty cycle 0.09 at code 6). Without the data clock, SQ stops, the late tap
+   holds a stale value and the early/late characteristic is flat from code 3 to 9 with a false
+   zero near code 7. All 17 wrong bits were taken at codes 5, 7 and 8, and the PRBS check, seeded
+   from the received bits, counts each up to three times. This was shown by holding the code for
+   two controller cycles at each of codes 62 to 18 in the failing deck with its own seed.
+
+   Attempt 1 coupled the gain stage to the summing node through 234 fF with its gates biased from
+   the summing node's common mode through 9 kohm (2.1 ns). The data clock's duty cycle stayed
+   within 0.38 to 0.46, and the failing sample and ss_hot sample 2 counted no error (137 and 134
+   bits). ff_cold sample 1 then counted 14 errors in 176 bits during acquisition, so the change
+   was not taken into the design. These runs used ideal R and C so that the sample's mismatch
+   draws stayed the same. A second coupling at the output stage cost 23% of the mid-quadrant
+   swing. The row stands in the pending list.
