@@ -84,12 +84,12 @@ command that CI runs: it builds the gm/ID tables and the controller from source,
 
 ## Simulation speed and CI time
 
-The whole demodulator holds about 560 MOSFETs (the two interpolators 174 each). With a 20 ps
+The whole demodulator holds 530 MOSFETs (the two interpolators 174 each). With a 20 ps
 time-step limit it simulates at about 50 ns per CPU minute (a 320 ns demod run takes about 7 CPU
-minutes; the acquire runs' 220 ns search and 255 ns restart took 279 s and 293 s). The whole
-sign-off run spends about 300 CPU minutes, 36 minutes of wall time on 8 cores, and `make check`
-about 40 minutes. On a machine with 2 cores the same run would take about 2.5 hours, which is
-beyond the 2-hour limit of one CI run.
+minutes; the acquire runs' 220 ns search and 255 ns restart took 279 s and 293 s). `.ci/run` on a
+clean clone took 26 minutes of wall time on 8 cores (190 CPU minutes), almost all of it in the
+sign-off run's whole-circuit benches. On a machine with 2 cores the same run would take about
+1.7 hours, close to the 2-hour limit of one CI run.
 
 ## Tools
 
