@@ -99,6 +99,19 @@ pfet_01v8 too weak
 Controller and benches
 ----------------------
 
+Comparisons read as redirects
+   ``<`` and ``>`` in ngspice ``let`` and ``if`` lines were taken as file redirects. The benches
+   use ``lt`` and ``gt``.
+
+Measure lines read as figures
+   Every ``name = value`` line of a run is read as a figure, so the ``meas`` and ``fourier``
+   output of interpolator_sweep is sent to measures.log and only the figures are echoed.
+
+Phase taken against the wrong clock edge
+   A phase near 0 or 360 degrees was measured against the wrong clock crossing, because the
+   first point after the search start was already past zero. The search starts 20 ps earlier and
+   the phase wraps modulo 360.
+
 d_cosim hung
    A d_cosim output vector wider than 32 bits hung ngspice at the first change of the outputs.
    The wrapper has three output vectors of 6, 18 and 18 bits.
