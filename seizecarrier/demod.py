@@ -14,6 +14,9 @@ CARRIER = 1.4e9
 PERIOD = 1 / CARRIER
 BIT_PERIOD = 9 / (4 * CARRIER)
 CONTROLLER_PERIOD = 8 * PERIOD
+# reset_until of the demod deck, and two controller cycles for the registers to load
+RESET = 20e-9
+SETTLED = RESET + 2 * CONTROLLER_PERIOD
 COLUMNS = ["time", "data", "late", "code_0", "code_1", "code_2", "code_3", "code_4", "code_5",
            "data_level", "bit_clock"]
 DIFFERENTIAL = ["rf", "limited", "data_clock"]
@@ -152,7 +155,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "demod.dat")
-    parser.add_argument("--settle", type=float, default=30e-9, help="end of reset and settling (s)")
+    parser.add_argument("--settle", type=float, default=SETTLED, help="end of reset and settling (s)")
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:

@@ -13,11 +13,10 @@ from seizecarrier import demod, lock, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "demod.sp"
-RESET = 20e-9
 SEARCH = 200e-9
 
 MODES = {
-    # restart distance, settling after release, run after release
+    # settling after release, and the whole run after release
     "acquire": {"settle": 150e-9, "length": 235e-9},
     "hold": {"settle": 60e-9, "length": 145e-9},
 }
@@ -59,18 +58,18 @@ def start_code(mode: str, side: int, mean: float) -> int:
 
 def run(mode: str, side: int, input_vpp: float, predicted: int, folder: Path) -> dict[str, float]:
     first = simulate(folder / "search", {"input_vpp": input_vpp, "preset_code": predicted % 64,
-                                         "stop": RESET + SEARCH})
-    if demod.unknown_code(first, RESET + 2 * demod.CONTROLLER_PERIOD):
+                                         "stop": demod.RESET + SEARCH})
+    if demod.unknown_code(first, demod.SETTLED):
         raise ValueError("the controller's code reads x in the search run")
     found = lock.find_lock(first.time, first.code)
 
     start = start_code(mode, side, found.mean)
     settle, length = MODES[mode]["settle"], MODES[mode]["length"]
     second = simulate(folder / "restart", {"input_vpp": input_vpp, "preset_code": start % 64,
-                                           "stop": RESET + length})
-    if demod.unknown_code(second, RESET + 2 * demod.CONTROLLER_PERIOD):
+                                           "stop": demod.RESET + length})
+    if demod.unknown_code(second, demod.SETTLED):
         raise ValueError("the controller's code reads x in the restart run")
-    window = RESET + settle
+    window = demod.RESET + settle
     mean, worst = lock.excursion(second.time, second.code, window, second.time[-1])
     bits, _, _ = demod.received_bits(second, window, second.time[-1])
     count = prbs.count_errors(bits)

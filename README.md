@@ -99,7 +99,7 @@ sign-off run's whole-circuit benches. On a machine with 2 cores the same run wou
 | ngspice 45 with XSPICE d_cosim | all circuit simulation; the controller runs in it on Icarus Verilog through d_cosim |
 | Icarus Verilog 13, Yosys with read_slang | the controller, compiled for d_cosim and synthesised as a check |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models, corners and the kit flip-flop that loads the outputs |
-| Python 3.11, NumPy, pytest | gm/ID tables, measurements and their tests |
+| Python 3.11, NumPy, pytest, Matplotlib | gm/ID tables, measurements and their tests, plots |
 
 ## Layout of the project
 
