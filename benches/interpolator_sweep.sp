@@ -1,4 +1,6 @@
 interpolator phase over the 64 codes
+.include $ROOT/circuits/swing_bias.sp
+.include $ROOT/circuits/cml_buffer.sp
 
 .param period = {1/1.4e9}
 .param edge = 125p
