@@ -19,7 +19,7 @@ RESET = 20e-9
 SETTLED = RESET + 2 * CONTROLLER_PERIOD
 COLUMNS = ["time", "data", "late", "code_0", "code_1", "code_2", "code_3", "code_4", "code_5",
            "data_level", "bit_clock"]
-DIFFERENTIAL = ["rf", "limited", "data_clock"]
+DIFFERENTIAL = ["rf", "limited", "data_clock", "edge_clock", "edge_pins", "data_pins"]
 
 
 @dataclass
@@ -34,21 +34,24 @@ class Record:
     rf: np.ndarray
     limited: np.ndarray
     data_clock: np.ndarray
+    edge_clock: np.ndarray
+    edge_pins: np.ndarray
+    data_pins: np.ndarray
     vdd: float
 
 
 def read_record(path: Path, vdd: float) -> Record:
     table = waves.read_table(path, COLUMNS)
     names = list(table)
-    # the three differential columns follow bit_clock, under the expressions that made them
+    # the differential columns follow bit_clock, under the expressions that made them
     tail = names[names.index("bit_clock") + 1:]
-    if len(tail) != 3:
-        raise ValueError(f"{path} needs rf, limited and data clock columns after bit_clock")
+    if len(tail) != len(DIFFERENTIAL):
+        raise ValueError(f"{path} needs {', '.join(DIFFERENTIAL)} columns after bit_clock")
     levels = np.stack([table[f"code_{bit}"] for bit in range(6)], axis=1)
     code = (levels > vdd / 2).astype(int) @ (1 << np.arange(6))
     return Record(time=table["time"], data=table["data"], late=table["late"], code=code, code_levels=levels,
-                  data_level=table["data_level"], bit_clock=table["bit_clock"],
-                  rf=table[tail[0]], limited=table[tail[1]], data_clock=table[tail[2]], vdd=vdd)
+                  data_level=table["data_level"], bit_clock=table["bit_clock"], vdd=vdd,
+                  **{name: table[column] for name, column in zip(DIFFERENTIAL, tail)})
 
 
 def unknown_code(record: Record, after: float) -> bool:
@@ -105,6 +108,44 @@ def preceding(events, times) -> np.ndarray:
     valid = index >= 0
     result[valid] = np.asarray(events)[index[valid]]
     return result
+
+
+def buffer_delay(time, pins, inside, start: float) -> float:
+    """Delay of a clock buffer from the rising crossings at its pins to those inside, after a time."""
+    before = waves.crossings(time, pins, 0.0, direction=1)
+    after = waves.crossings(time, inside, 0.0, direction=1)
+    before, after = before[before > start], after[after > start]
+    if before.size < 10 or after.size < 10:
+        raise ValueError("a detector clock has too few rising edges after lock")
+    after = after[after > before[0]]
+    return circular_median(after - preceding(before, after), PERIOD)
+
+
+@dataclass
+class ClockTiming:
+    edge_delay: float
+    data_delay: float
+    sampling_phases: np.ndarray
+
+
+def clock_timing(record: Record, start: float) -> ClockTiming:
+    """Clock buffer delays inside the detector, and the data clock's phase after each carrier crossing.
+
+    The data latches sample on both edges of the data clock, so every crossing of that clock is a
+    sampling instant, and its phase is taken after the last crossing of the limited carrier, in
+    degrees of the carrier from 0 to 180 (90 is the peak).
+    """
+    edge_delay = buffer_delay(record.time, record.edge_pins, record.edge_clock, start)
+    data_delay = buffer_delay(record.time, record.data_pins, record.data_clock, start)
+    instants = waves.crossings(record.time, record.data_clock, 0.0)
+    carrier = waves.crossings(record.time, record.limited, 0.0)
+    if carrier.size < 10:
+        raise ValueError("the limiter output does not switch")
+    instants = instants[(instants > start) & (instants > carrier[0])]
+    if instants.size < 10:
+        raise ValueError("too few data clock edges after lock")
+    phases = 360.0 * (instants - preceding(carrier, instants)) / PERIOD
+    return ClockTiming(edge_delay, data_delay, np.mod(phases, 180.0))
 
 
 def received_bits(record: Record, start: float, end: float) -> tuple[np.ndarray, float, float]:
@@ -166,6 +207,7 @@ def main(argv=None) -> int:
         bits, limiter_delay, latency = received_bits(record, found.reversal_time, record.time[-1])
         count = prbs.count_errors(bits)
         spread, cycles = late_phase_spread(record, args.settle)
+        timing = clock_timing(record, found.reversal_time)
     except (OSError, ValueError) as error:
         print(f"demod: {error}", file=sys.stderr)
         return 1
@@ -176,6 +218,13 @@ def main(argv=None) -> int:
     print(f"errors = {count.errors}")
     print(f"late_phase_disagreements = {spread}")
     print(f"late_cycles_read = {cycles}")
+    print(f"edge_buffer_delay_ps = {timing.edge_delay * 1e12:.1f}")
+    print(f"data_buffer_delay_ps = {timing.data_delay * 1e12:.1f}")
+    print(f"clock_skew_ps = {(timing.data_delay - timing.edge_delay) * 1e12:.1f}")
+    low, middle, high = np.percentile(timing.sampling_phases, [10, 50, 90])
+    print(f"sampling_phase_deg = {middle:.1f}")
+    print(f"sampling_phase_low_deg = {low:.1f}")
+    print(f"sampling_phase_high_deg = {high:.1f}")
     return 0
 
 

@@ -1,5 +1,10 @@
-"""Acquisition and hold runs of the whole demodulator: lock is found in a first run, then the loop
-restarts from a code a known distance away in a second run at the same corner and sample."""
+"""Acquisition and hold runs of the whole demodulator.
+
+Each run starts from a code a known distance from the lock predicted for its corner, and measures
+that lock in the same run, as the mean code over the window that the row judges. Where the
+measured distance falls outside the range that the row needs, a second run restarts from the lock
+that the first one found, and only the second run's figures are given.
+"""
 
 import argparse
 import math
@@ -13,12 +18,11 @@ from seizecarrier import demod, lock, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "demod.sp"
-SEARCH = 200e-9
 
 MODES = {
-    # settling after release, and the whole run after release
-    "acquire": {"settle": 150e-9, "length": 235e-9},
-    "hold": {"settle": 60e-9, "length": 145e-9},
+    # settling after release, the whole run after release, and the start distances taken as they are
+    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 15.0)},
+    "hold": {"settle": 60e-9, "length": 150e-9, "accepted": (0.0, 1.5)},
 }
 
 
@@ -52,44 +56,64 @@ def simulate(folder: Path, parameters: dict[str, float]) -> demod.Record:
 
 def start_code(mode: str, side: int, mean: float) -> int:
     if mode == "acquire":
-        return math.floor(mean) - 14 if side < 0 else math.ceil(mean) + 14
+        return math.floor(mean - 14) if side < 0 else math.ceil(mean + 14)
     return round(mean)
 
 
-def run(mode: str, side: int, input_vpp: float, predicted: int, folder: Path) -> dict[str, float]:
-    first = simulate(folder / "search", {"input_vpp": input_vpp, "preset_code": predicted % 64,
-                                         "stop": demod.RESET + SEARCH})
-    if demod.unknown_code(first, demod.SETTLED):
-        raise ValueError("the controller's code reads x in the search run")
-    found = lock.find_lock(first.time, first.code)
-
-    start = start_code(mode, side, found.mean)
+def measure(mode: str, start: int, input_vpp: float, folder: Path) -> dict[str, float]:
     settle, length = MODES[mode]["settle"], MODES[mode]["length"]
-    second = simulate(folder / "restart", {"input_vpp": input_vpp, "preset_code": start % 64,
-                                           "stop": demod.RESET + length})
-    if demod.unknown_code(second, demod.SETTLED):
-        raise ValueError("the controller's code reads x in the restart run")
+    record = simulate(folder, {"input_vpp": input_vpp, "preset_code": start % 64, "stop": demod.RESET + length})
+    if demod.unknown_code(record, demod.SETTLED):
+        raise ValueError(f"the controller's code reads x in {folder}")
     window = demod.RESET + settle
-    mean, worst = lock.excursion(second.time, second.code, window, second.time[-1])
-    bits, _, _ = demod.received_bits(second, window, second.time[-1])
+    mean, worst = lock.excursion(record.time, record.code, window, record.time[-1])
+    bits, _, _ = demod.received_bits(record, window, record.time[-1])
     count = prbs.count_errors(bits)
-    return {"start_offset_codes": lock.start_offset(start, found.mean),
-            "lock_code": found.mean % 64,
+    return {"start_offset_codes": lock.start_offset(start, mean),
+            "lock_code": mean % 64,
             "code_excursion": worst,
             "bits": count.bits,
             "errors": count.errors}
 
 
+def run(mode: str, side: int, input_vpp: float, predicted: float, folder: Path) -> dict[str, float]:
+    low, high = MODES[mode]["accepted"]
+    figures = measure(mode, start_code(mode, side, predicted), input_vpp, folder / "first")
+    figures["runs"] = 1
+    if low <= figures["start_offset_codes"] <= high:
+        return figures
+    start = start_code(mode, side, figures["lock_code"])
+    figures = measure(mode, start, input_vpp, folder / "restart")
+    figures["runs"] = 2
+    return figures
+
+
+def predictions(text: str) -> dict[str, float]:
+    """Lock codes by corner, written as tt=13.5,ss_hot=12.5."""
+    table = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        try:
+            table[name.strip()] = float(value)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"not a corner=code pair: {item!r}") from None
+    return table
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--predicted", type=int, default=0, help="code predicted from the carrier phase")
+    parser.add_argument("--predicted", type=predictions, required=True,
+                        help="lock code predicted for each corner, as tt=13.5,ss_hot=12.5")
     args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     side = int(float(os.environ.get("SIGNOFF_START_SIDE", "1")))
     input_vpp = float(os.environ.get("SIGNOFF_INPUT_VPP", "0.05"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/lockrun"))
     try:
-        figures = run(args.mode, side, input_vpp, args.predicted, folder)
+        if corner not in args.predicted:
+            raise KeyError(f"no lock code predicted for corner {corner}")
+        figures = run(args.mode, side, input_vpp, args.predicted[corner], folder)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"{args.mode}: {error}", file=sys.stderr)
         return 1

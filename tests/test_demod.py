@@ -8,7 +8,8 @@ VDD = 1.8
 STEP = 1e-12
 
 
-def synthetic(delay=150e-12, latency=200e-12, length=120e-9, flip_output=False):
+def synthetic(delay=150e-12, latency=200e-12, length=120e-9, flip_output=False, edge_buffer=30e-12,
+              data_buffer=40e-12):
     """A record whose bits are known: prbs data on a bpsk carrier, sampled at the carrier peaks."""
     time = np.arange(0, length, STEP)
     bit_edges = (np.arange(int(length / BIT_PERIOD) + 1) + 0.5) * BIT_PERIOD
@@ -30,9 +31,13 @@ def synthetic(delay=150e-12, latency=200e-12, length=120e-9, flip_output=False):
     for sample_time, value in zip(samples, values):
         data[time >= sample_time + latency] = VDD if value else 0.0
     levels = np.zeros((time.size, 6))
+    data_pins = np.sin(2 * np.pi * (time - first_peak + data_buffer) / PERIOD)
+    edge_clock = np.sin(2 * np.pi * (time - first_peak + PERIOD / 4) / PERIOD)
+    edge_pins = np.sin(2 * np.pi * (time - first_peak + PERIOD / 4 + edge_buffer) / PERIOD)
     return demod.Record(time=time, data=data, late=data.copy(), code=np.zeros(time.size, dtype=int), code_levels=levels,
                         data_level=data_level, bit_clock=bit_clock, rf=rf, limited=limited,
-                        data_clock=data_clock, vdd=VDD)
+                        data_clock=data_clock, edge_clock=edge_clock, edge_pins=edge_pins, data_pins=data_pins,
+                        vdd=VDD)
 
 
 def test_known_stream_has_no_errors():
@@ -110,3 +115,28 @@ def test_late_phase_spread_counts_a_glitch():
     stale = demod.Record(**{**record.__dict__, "late": glitch})
     disagree, cycles = demod.late_phase_spread(stale, 5e-9)
     assert disagree == cycles
+
+
+@pytest.mark.parametrize("edge_buffer, data_buffer", [(30e-12, 40e-12), (40e-12, 30e-12)])
+def test_clock_skew_and_sampling_phase(edge_buffer, data_buffer):
+    record = synthetic(length=40e-9, edge_buffer=edge_buffer, data_buffer=data_buffer)
+    timing = demod.clock_timing(record, 5e-9)
+    assert timing.edge_delay == pytest.approx(edge_buffer, abs=1e-12)
+    assert timing.data_delay == pytest.approx(data_buffer, abs=1e-12)
+    # the data clock crosses at the limited carrier's peaks, except beside a phase flip
+    assert np.median(timing.sampling_phases) == pytest.approx(90.0, abs=1.0)
+
+
+def test_sampling_phase_follows_a_late_clock():
+    record = synthetic(length=40e-9)
+    late = demod.Record(**{**record.__dict__, "data_clock": np.interp(record.time - 20e-12, record.time,
+                                                                      record.data_clock)})
+    timing = demod.clock_timing(late, 5e-9)
+    assert np.median(timing.sampling_phases) == pytest.approx(90.0 + 360 * 20e-12 / PERIOD, abs=1.0)
+
+
+def test_clock_timing_fails_without_edges():
+    record = synthetic(length=40e-9)
+    stopped = demod.Record(**{**record.__dict__, "edge_clock": np.zeros(record.time.size)})
+    with pytest.raises(ValueError):
+        demod.clock_timing(stopped, 5e-9)
