@@ -21,9 +21,12 @@ DECK = ROOT / "benches" / "demod.sp"
 
 MODES = {
     # settling after release, the whole run after release, and the start distances taken as they are
-    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 15.0)},
+    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 17.5)},
     "hold": {"settle": 60e-9, "length": 150e-9, "accepted": (0.0, 1.5)},
 }
+# The mean code over one judged window moves by up to a code from run to run, so an
+# acquisition starts 15.5 codes from the lock that it expects, to stay 14 from the one it finds.
+ACQUIRE_DISTANCE = 15.5
 
 
 def deck(parameters: dict[str, float]) -> str:
@@ -56,7 +59,7 @@ def simulate(folder: Path, parameters: dict[str, float]) -> demod.Record:
 
 def start_code(mode: str, side: int, mean: float) -> int:
     if mode == "acquire":
-        return math.floor(mean - 14) if side < 0 else math.ceil(mean + 14)
+        return math.floor(mean - ACQUIRE_DISTANCE) if side < 0 else math.ceil(mean + ACQUIRE_DISTANCE)
     return round(mean)
 
 
@@ -89,7 +92,7 @@ def run(mode: str, side: int, input_vpp: float, predicted: float, folder: Path) 
 
 
 def predictions(text: str) -> dict[str, float]:
-    """Lock codes by corner, written as tt=13.5,ss_hot=12.5."""
+    """Lock codes by corner, or by corner and input amplitude, written as tt=13.5,tt/0.8=7.5."""
     table = {}
     for item in text.split(","):
         name, _, value = item.partition("=")
@@ -104,16 +107,17 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--predicted", type=predictions, required=True,
-                        help="lock code predicted for each corner, as tt=13.5,ss_hot=12.5")
+                        help="lock code predicted for each corner, or corner and amplitude, as tt=13.5,tt/0.8=7.5")
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     side = int(float(os.environ.get("SIGNOFF_START_SIDE", "1")))
     input_vpp = float(os.environ.get("SIGNOFF_INPUT_VPP", "0.05"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/lockrun"))
     try:
-        if corner not in args.predicted:
-            raise KeyError(f"no lock code predicted for corner {corner}")
-        figures = run(args.mode, side, input_vpp, args.predicted[corner], folder)
+        key = next((name for name in (f"{corner}/{input_vpp:g}", corner) if name in args.predicted), None)
+        if key is None:
+            raise KeyError(f"no lock code predicted for corner {corner} at {input_vpp:g} V")
+        figures = run(args.mode, side, input_vpp, args.predicted[key], folder)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"{args.mode}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,51 @@
+import argparse
+
+import pytest
+
+from seizecarrier import lock, lockrun
+
+
+@pytest.mark.parametrize("mean", [12.0, 12.5, 62.5])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_acquire_start_is_fifteen_and_a_half_to_sixteen_codes_away(mean, side):
+    start = lockrun.start_code("acquire", side, mean)
+    assert 15.5 <= lock.start_offset(start, mean) <= 16.0
+    assert (start - mean) * side > 0
+
+
+def test_hold_starts_at_the_nearest_code():
+    assert lockrun.start_code("hold", 1, 12.4) == 12
+    assert lockrun.start_code("hold", -1, 12.6) == 13
+
+
+def test_predictions_by_corner():
+    assert lockrun.predictions("tt=12.5,ss_hot=11,tt/0.8=7.5") == {"tt": 12.5, "ss_hot": 11.0, "tt/0.8": 7.5}
+    for garbled in ["tt:12.5", "tt=twelve", "tt=12.5,,"]:
+        with pytest.raises(argparse.ArgumentTypeError):
+            lockrun.predictions(garbled)
+
+
+def fake_measure(offsets):
+    """A measure() that reports the given start offsets in turn and records its starts."""
+    calls = []
+
+    def measure(mode, start, input_vpp, folder):
+        offset = offsets[len(calls)]
+        calls.append(start)
+        return {"start_offset_codes": offset, "lock_code": 20.5, "code_excursion": 3.0,
+                "bits": 50, "errors": 0}
+    return measure, calls
+
+
+@pytest.mark.parametrize("mode, offsets, runs", [
+    ("acquire", [14.5], 1), ("acquire", [13.5], 2), ("acquire", [17.0], 1), ("acquire", [18.0], 2),
+    ("hold", [1.0], 1), ("hold", [2.5], 2),
+])
+def test_restart_only_outside_the_accepted_distance(monkeypatch, tmp_path, mode, offsets, runs):
+    measure, calls = fake_measure(offsets + [14.5 if mode == "acquire" else 0.5])
+    monkeypatch.setattr(lockrun, "measure", measure)
+    figures = lockrun.run(mode, 1, 0.05, 12.5, tmp_path)
+    assert figures["runs"] == runs == len(calls)
+    if runs == 2:
+        # the restart is taken from the lock that the first run found
+        assert calls[1] == lockrun.start_code(mode, 1, 20.5)
