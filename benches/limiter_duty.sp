@@ -7,9 +7,12 @@ vsupply vdd 0 {vdd}
 vsense vdd vdd_limiter 0
 vlatch latch_bias 0 {vdd-0.6}
 
-* tail bias, 100 uA into a diode at tail density
-ibias vdd tail_bias 100u
-xdiode tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail bias from the swing bias, as in the demodulator
+ibias 0 bias_current 100u
+rbias_source bias_current 0 1meg
+vreference reference_source 0 {vdd - 0.3}
+rreference reference_source swing_reference 10k
+xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * carrier from 2 x 50 ohm, pin_vpp across the terminated pins
 vrf_p source_p 0 sin({vdd/2} {pin_vpp/2} {carrier})

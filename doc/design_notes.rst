@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first circuit, its cause and its fix.
+Each note records a design failure met while building the circuits, its cause and its fix.
 Figures name the bench and corner that showed them (``signoff sim`` on the schematic).
 
 Limiter
@@ -12,15 +12,67 @@ Gain short of 26 dB
    conductance at L 0.15 cost about 20%, each coupling divider 1.1 to 1.5 dB, and poles near 2 to
    3 GHz the rest, so the (gm/ID)(swing/2) estimate of the plan is a DC figure only. Each stage
    now carries a small cross-coupled pair (0.2 mA) that cancels part of its load conductance, the
-   couplings are 1 pF and stage 2 has a smaller pair. The gain is 26.2 to 32.8 dB over the corners.
-   The boost tilts the response: the gain peaks 6 to 12 dB above its 1.4 GHz value near 100 MHz.
+   couplings are 1 pF and stage 2 has a smaller pair. The gain was 26.2 to 32.8 dB over the
+   corners of the first sign-off run, with the gain peaking 6 to 12 dB above its 1.4 GHz value
+   near 100 MHz.
 
 Tail current low
    Tail fingers of W 5 gave 8% less current than the W 10 reference diode. The fingers are W 10.
 
 Duty-cycle error of the third stage
    With a W 40 third-stage pair the 3-sigma duty-cycle error at tt was about 8 degrees, almost all
-   from stage 3 itself. Its pair is W 80, which gives about 7 degrees (limiter_duty, 20 seeds).
+   from stage 3 itself. Its pair was made W 80, which gave about 7 degrees (limiter_duty, 20 seeds).
+   The gain margin work below returned it to W 40 at L 0.18, so that it loads stage 2 less.
+
+Gain bench biased from an ideal reference
+   limiter_gain and limiter_duty fed tail_bias from an ideal 100 uA source into a diode, so the
+   tail current stayed fixed at the passives corners, where the replica servo of swing_bias moves
+   it with the load resistors. Both benches now take tail_bias from swing_bias, as the
+   demodulator does. On the first circuit this gave 25.7 dB at tt, 24.6 dB at ss_hot and 21.5 dB
+   at ff_low_passives_hot (limiter_gain), against 26.2, 28.1 and 19.6 dB with the ideal
+   reference. The swing-biased duty bench gave 11.1 degrees on the first circuit (limiter_duty,
+   20 seeds at tt). The final circuit gives 6.7 degrees on it and 3.5 degrees on the old bench, so
+   the 20-seed figure moves by about 3 degrees with the bias circuit alone. The cause of that
+   spread was not isolated.
+
+Gain margin at the hot corners
+   The first circuit reached 21.5 to 34.7 dB over the four locked and seven crossed corners, the
+   lowest at ff_high_passives_hot and ff_low_passives_hot. The boost pairs' loop gain follows
+   gm/ID, so it fell from 0.66 at the cold corners to 0.46 at the hot ones. The input pairs'
+   gm/gds was only 17 at L 0.15 (operating point at tt), and the boost raises the share of the
+   stage load that gds takes. Stage 2 also drove the W 80 third-stage pair.
+
+   Attempt 1 degenerated each cross pair with a poly resistor in each source (0.4 mA per pair,
+   300 ohm), so that the loop gain would become a ratio of poly resistors. The extra cross
+   current takes load current from the input pair at a fixed swing, and the gain fell to 18 dB at
+   the worst corner. It was not taken.
+
+   Attempt 2 changed one thing at a time on the first circuit. An 800 mV swing in stages 1 and
+   2 gave 24.3 dB at the worst corner with a loop gain of 0.82 at ss_cold. L 0.18 input pairs gave
+   23.7 dB with a loop gain of 0.74 at ff_cold. 2 pF couplings with a W 40 third pair gave 23.3
+   dB. None was enough alone.
+
+   Attempt 3 combined the three changes, with each cross pair resized for a loop gain of 0.66 at
+   ff_cold, and gave 29.0 to 40.6 dB. Its 15 kohm bias resistors with 2 pF moved the coupling
+   corners to 5.5 MHz and doubled the settling time, so the bias resistors were halved to
+   7.5 kohm to keep 11 MHz. That cost 0.3 dB and is the design taken. A 900 mV swing gave 0.8 dB
+   more at the worst corner but 13.6 dB of tilt and less headroom at 1.71 V, and was not taken.
+
+   The limiter now gives 28.7 to 40.2 dB at 1.4 GHz, with the largest loop gain 0.66 (stage 2 at
+   ff_cold). Its supply current stays at 3.4 mA at tt. At 20 mVpp the output reaches 229 to
+   276 mV over the 20 seeds at tt, against 139 to 180 mV before. The boost tilts the response
+   more than before. The gain peaks 6.1 to 12.2 dB above its 1.4 GHz value (4.1 to 11.0 dB on the
+   first circuit), highest at ss_cold, where the -3 dB bandwidth is 0.46 GHz. With the ideal
+   100 uA reference the same circuit would give 26.6 dB at ff_low_passives_hot.
+
+Loop gain figure
+   limiter_gain prints each boost pair's loop gain from the operating point as the cross
+   device's gm over the load, input pair and cross pair conductance at its drain. The load
+   conductance is taken as current over voltage, because the kit applies the poly temperature
+   coefficient in the model and the instance's resistance reads the nominal value. Scaling stage
+   2's cross pair of attempt 3 at tt, the response peak grew to 67 dB at a printed loop gain of
+   1.04 and fell beyond 1.08, so the stage latches near a printed value of 1.05 and the figure
+   errs on the safe side.
 
 Phase detector
 --------------

@@ -68,12 +68,13 @@ of results.
      - A lock read at 120 ns lies up to 3.5 codes from the mean, an integer restart misses the
        start rows, and a limit cycle across 63 to 0 averages to about 27.
      - serious
-     - The search run starts at the predicted code and lasts until a whole limit cycle of at least
-       80 ns follows the first reversal. The code is unwrapped by summing its steps and its time
-       average over the cycle is the lock code. Restarts are at floor(mean) - 14 and
-       ceil(mean) + 14, or the nearest code for hold.
-     - acquire_start and hold_start rows; unit tests of the lock estimator, one cycle across 63
-       to 0.
+     - The code is unwrapped by summing its steps, and the lock is its time average over the
+       window that the row judges. Each acquisition or hold run starts from the lock predicted
+       for its corner and amplitude (15.5 codes away for acquisition, the nearest code for hold)
+       and measures the lock in the same run. Where the distance falls outside the row's range,
+       a second run restarts from the lock that the first one found.
+     - acquire_start and hold_start rows; unit tests of the lock estimator (one cycle across 63
+       to 0) and of the restart rule.
    * - DR-8
      - Default bridge thresholds let Icarus see x and two edges a cycle.
      - moderate
