@@ -82,6 +82,26 @@ def excursion(times, codes, start: float, end: float) -> tuple[float, float]:
     return mean, float(np.max(np.abs(visited - mean)))
 
 
+def settled_lock(times, codes, settled: float, start: float, band: float = 4.0) -> float:
+    """Lock code of a run that starts away from lock: the whole-cycle mean after pull-in.
+
+    Pull-in ends at the last step after settled (the controller's reset) and before start that
+    leaves the code over band codes from its mean after start. The lock is then taken as
+    find_lock takes it, from the first reversal that follows. Where the record holds no whole
+    limit cycle after pull-in, the mean after start is given instead.
+    """
+    times = np.asarray(times, dtype=float)
+    step_times, values = steps_of(times, codes)
+    rough = time_average(step_times, values, start, float(times[-1]))
+    far = np.nonzero((step_times >= settled) & (step_times < start) & (np.abs(values - rough) > band))[0]
+    pulled_in = step_times[far[-1] + 1] if far.size else settled
+    keep = times >= pulled_in
+    try:
+        return find_lock(times[keep], np.asarray(codes)[keep]).mean
+    except ValueError:
+        return rough
+
+
 def start_offset(start_code: float, lock_mean: float) -> float:
     """Distance of a start code from the locked mean, the shorter way round the 64 codes."""
     distance = abs(start_code - lock_mean) % CODES

@@ -21,12 +21,12 @@ DECK = ROOT / "benches" / "demod.sp"
 
 MODES = {
     # settling after release, the whole run after release, and the start distances taken as they are
-    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 17.5)},
+    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 15.5)},
     "hold": {"settle": 60e-9, "length": 150e-9, "accepted": (0.0, 1.5)},
 }
-# The mean code over one judged window moves by up to a code from run to run, so an
-# acquisition starts 15.5 codes from the lock that it expects, to stay 14 from the one it finds.
-ACQUIRE_DISTANCE = 15.5
+# a quarter code over the row's 14, so that a restart still clears it where the lock of the second
+# run differs a little from that of the first
+ACQUIRE_DISTANCE = 14.25
 
 
 def deck(parameters: dict[str, float]) -> str:
@@ -69,11 +69,12 @@ def measure(mode: str, start: int, input_vpp: float, folder: Path) -> dict[str, 
     if demod.unknown_code(record, demod.SETTLED):
         raise ValueError(f"the controller's code reads x in {folder}")
     window = demod.RESET + settle
-    mean, worst = lock.excursion(record.time, record.code, window, record.time[-1])
+    _, worst = lock.excursion(record.time, record.code, window, record.time[-1])
+    locked = lock.settled_lock(record.time, record.code, demod.SETTLED, window)
     bits, _, _ = demod.received_bits(record, window, record.time[-1])
     count = prbs.count_errors(bits)
-    return {"start_offset_codes": lock.start_offset(start, mean),
-            "lock_code": mean % 64,
+    return {"start_offset_codes": lock.start_offset(start, locked),
+            "lock_code": locked % 64,
             "code_excursion": worst,
             "bits": count.bits,
             "errors": count.errors}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from seizecarrier.lock import excursion, find_lock, start_offset, unwrap
+from seizecarrier.lock import excursion, find_lock, settled_lock, start_offset, unwrap
 
 CYCLE = 1 / 175e6
 
@@ -69,3 +69,21 @@ def test_unwrap_keeps_direction():
 def test_start_offset_both_ways():
     assert start_offset(10, 60.5) == pytest.approx(13.5)
     assert start_offset(60.5, 10) == pytest.approx(13.5)
+
+
+@pytest.mark.parametrize("start", [14, 46])
+def test_settled_lock_skips_pull_in_and_overshoot(start):
+    # three steps away from lock before turning, as after reset, then pull-in and limit cycles
+    path = list(range(start, start + 3)) + list(range(start + 3, 30, -1 if start > 30 else 1))
+    # a code left from reset, within the band of the lock, comes first
+    times, codes = record([28] + path + limit_cycle(30, 3))
+    window = times[len(path) + 1]
+    assert settled_lock(times, codes, times[1], window) % 64 == pytest.approx(29.5, abs=0.01)
+
+
+def test_settled_lock_without_a_whole_cycle_is_the_mean():
+    times, codes = record(approach(20, 30) + limit_cycle(30, 1)[:10])
+    window = times[10]
+    mean, _ = excursion(times, codes, window, times[-1])
+    assert settled_lock(times, codes, times[1], window) == pytest.approx(mean)
+    assert mean == pytest.approx(np.mean(codes[10:-1]), abs=0.01)

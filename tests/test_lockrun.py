@@ -7,9 +7,9 @@ from seizecarrier import lock, lockrun
 
 @pytest.mark.parametrize("mean", [12.0, 12.5, 62.5])
 @pytest.mark.parametrize("side", [-1, 1])
-def test_acquire_start_is_fifteen_and_a_half_to_sixteen_codes_away(mean, side):
+def test_acquire_start_is_just_over_fourteen_codes_away(mean, side):
     start = lockrun.start_code("acquire", side, mean)
-    assert 15.5 <= lock.start_offset(start, mean) <= 16.0
+    assert 14.25 <= lock.start_offset(start, mean) <= 15.25
     assert (start - mean) * side > 0
 
 
@@ -38,7 +38,7 @@ def fake_measure(offsets):
 
 
 @pytest.mark.parametrize("mode, offsets, runs", [
-    ("acquire", [14.5], 1), ("acquire", [13.5], 2), ("acquire", [17.0], 1), ("acquire", [18.0], 2),
+    ("acquire", [14.5], 1), ("acquire", [13.5], 2), ("acquire", [15.5], 1), ("acquire", [16.0], 2),
     ("hold", [1.0], 1), ("hold", [2.5], 2),
 ])
 def test_restart_only_outside_the_accepted_distance(monkeypatch, tmp_path, mode, offsets, runs):
