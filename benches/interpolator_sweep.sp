@@ -56,10 +56,12 @@ xload out_p out_n load_p load_n tail_bias vdd 0 cml_buffer
 .control
 set num_threads=1
 option noinit
-save source_0 source_180 out_p out_n xdut.sum_p xdut.sum_n
+option klu
+save source_0 source_180 out_p out_n load_p load_n xdut.sum_p xdut.sum_n
 let supply = @vsupply[dc]
 let period = 1/1.4e9
-echo "# code phase_deg" > interpolator_sweep.txt
+let stop = 2.8n
+echo "# code phase_deg load_rise_s load_fall_s" > interpolator_sweep.txt
 
 * decode as the controller does: units below nq on the q side, signs by quadrant
 let code = 0
@@ -79,14 +81,16 @@ dowhile code lt 64
     let unit = unit + 1
   end
 
-* phase of the first rising crossing after 1.35 ns against the clock crossing before it;
+* phase of the first rising crossing after 2.05 ns against the clock crossing before it;
 * measure lines go to a file so that only figures reach the log
-  tran 5p 2.1n
+* the start from the operating point has not settled by 1.35 ns at ss_hot, where a crossing
+* taken there made an 8 degree step, so the run is 2.8 ns long
+  tran 5p $&stop 0 10p
   let clock = v(source_0) - v(source_180)
   let output = v(out_p) - v(out_n)
   let crossing = -1
   let reference = -1
-  meas tran crossing when output=0 rise=1 td=1.35n >> measures.log
+  meas tran crossing when output=0 rise=1 td=2.05n >> measures.log
   let start = crossing - period - 20p
   meas tran reference when clock=0 rise=1 td=$&start >> measures.log
   let phase = 360*(crossing - reference)/period
@@ -94,7 +98,15 @@ dowhile code lt 64
   if (crossing lt 0) | (reference lt 0)
     let phase = -999
   end
-  echo "$&code $&phase" >> interpolator_sweep.txt
+
+* crossings of the load over the last period and 20 ps more, for its duty cycle
+  let load = v(load_p) - v(load_n)
+  let window = stop - period - 20p
+  let load_rise = -1
+  let load_fall = -1
+  meas tran load_rise when load=0 rise=1 td=$&window >> measures.log
+  meas tran load_fall when load=0 fall=1 td=$&window >> measures.log
+  echo "$&code $&phase $&load_rise $&load_fall" >> interpolator_sweep.txt
   destroy $curplot
   let code = code + 1
 end
@@ -108,7 +120,7 @@ dowhile unit lt 16
 end
 alter vsign_i dc = 0
 alter vsign_q dc = 0
-tran 5p 3n
+tran 5p 3n 0 10p
 let summing = v(xdut.sum_p) - v(xdut.sum_n)
 fourier 1.4e9 summing >> measures.log
 let third_harmonic_pct = 100*fourier11[1][3]/fourier11[1][1]

@@ -96,8 +96,8 @@ Interpolator
 
 Drive moved with code
    With sine drive the INL was still 1.57 degrees because core pairs that are on and off load the
-   buffer differently. The core devices are 0.55 um per unit weight, the buffer loads 280 ohm at
-   400 uA a side, and the series pole is in front of the buffer.
+   buffer differently. The buffer loads 280 ohm at 400 uA a side, and the series pole is in front
+   of the buffer.
 
 Gate-to-drain coupling
    The core pairs' gate-to-drain capacitance delayed mid-quadrant codes. Four neutralisation
@@ -114,7 +114,61 @@ Output swing at ss_hot
 
 First-period phase error
    The phase taken in the first period was 1 degree off because the circuit had not settled from
-   its operating point. clock_180 and clock_270 start high, and the crossing is taken after 1.35 ns.
+   its operating point. With the larger core pairs the circuit had not settled by 1.35 ns at
+   ss_hot, and a step of 8.1 degrees appeared where the measured crossing moved from the second
+   period to the first. clock_180 and clock_270 start high, the run is 2.8 ns long and the
+   crossing is taken after 2.05 ns.
+
+Offset of the summing node walked with code
+   The demod bench counted 79 errors in ss_hot mismatch sample 1 because the offset of the
+   summing node, made by the per-unit core pairs, walked with code and the gain and output
+   stages lost the data clock's high phase. The kit's threshold mismatch for nfet_01v8 is
+   3.36 mV um over sqrt(WL) times three factors that grow at short and narrow gates (1.4, 1.5
+   and 1.9 for W 0.44 and L 0.15). For core pairs of 0.55 um per unit weight at L 0.15 this
+   gives about 14 mV (one sigma) at the summing node's input, against a drive of 64 mV at ss_hot. The
+   interpolator_sweep bench shows the fault on its own through the worst duty-cycle error of the
+   detector clock buffer that it drives. At ss_hot with mismatch this was 113, 108 and 68 degrees
+   in samples 1, 3 and 4, and in sample 2 the interpolator output stopped at codes 14 to 18.
+
+   The core pairs are now L 0.5 and 1.44 um per unit weight (gm/ID 9 at tt), with 8.7 times the
+   gate area and about a seventh of the offset. The kit's models put the other offsets at a
+   similar size, so they were reduced as well. The contact head of res_high_po mismatches by 6.3% over sqrt(w) of a head of
+   about 346/w ohm, so the summing load is W 4 (0.4% a resistor), the buffer loads W 6 and the
+   gain and output loads W 2. The buffer input pair (W 22), the gain pair (W 31) and the output
+   pair (W 20) are L 0.25 at their former gm/ID. The MIM pole capacitors were reduced for the
+   added gate capacitance: the input pole from 3 x 3 to 2 x 2 um, the output pole from 8.2 to
+   7.5 um square, and the summing node's own MIM was removed.
+
+   With four mismatch samples at each corner the worst duty-cycle error is 24.5 degrees (ss_hot
+   sample 4) against 39 allowed, and the demod bench counts no error in either mismatch sample
+   at any of the four corners. The nominal INL at ff_cold fell from 3.30 to 1.84 degrees.
+
+   =======  ========  ========  ========  ========
+   corner   sample 1  sample 2  sample 3  sample 4
+   =======  ========  ========  ========  ========
+   tt       6.5       12.9      11.1      14.4
+   ss_hot   9.8       20.3      18.3      24.5
+   ss_cold  10.2      15.6      13.8      17.1
+   ff_cold  4.6       8.5       7.1       9.1
+   =======  ========  ========  ========  ========
+
+   Mismatch still moves the phase of each code. Over the same samples the INL reaches 10.8
+   degrees and the steps 1.30 to 10.41 degrees (ss_hot sample 3), against 6, 1.5 and 10 without
+   mismatch. The rows are judged without mismatch, and the sampling-phase budget gives unit
+   mismatch 5 degrees.
+
+   Attempt 1 coupled the gain stage to the summing node through 234 fF with its gates biased
+   from the summing node's common mode through 9 kohm (2.1 ns). The data clock's duty cycle
+   stayed within 0.38 to 0.46, and the failing sample and ss_hot sample 2 counted no error (137
+   and 134 bits). ff_cold sample 1 then counted 14 errors in 176 bits during acquisition, so the
+   change was not taken into the design. These runs used ideal R and C so that the sample's
+   mismatch draws stayed the same. A second coupling at the output stage cost 23% of the
+   mid-quadrant swing.
+
+   Attempt 2 took the new device sizes without changing the MIM capacitors. The ff_cold sweep met
+   every row (INL 1.51 degrees, third harmonic 2.79%), but in ss_hot sample 1 the drive was
+   53 mV and the mid-quadrant summing swing 39 mV (64 and 56 mV before), and the duty-cycle
+   error was still 39 degrees. The MIM capacitors were then reduced as above.
 
 CML-to-CMOS converter
 ---------------------
@@ -184,29 +238,3 @@ Limit cycle of 12 codes
    samples behind the synchroniser, which added a cycle of delay to the two synchronising flops.
    The majority now takes the synchroniser's output and the two samples before it, and the limit
    cycle at tt spans 8 codes (9 to 17) over 15 controller cycles.
-
-Errors in one mismatch sample at ss_hot
-   The first whole-circuit sign-off run met every row of the demod, acquire and hold benches at
-   every corner except one: demod in ss_hot mismatch sample 1 counted 79 errors in 167 bits. The
-   data output there equals the sign of the limiter output at every data sampling instant, so the
-   detector and the converter decide correctly, but the loop wanders over codes 0 to 10 and the
-   data sampling phase spreads from 48 to 145 degrees past the crossing.
-
-   The cause is in the interpolator. Every unit has its own small I and Q core pairs, and one
-   unit changes side at each code, so the mismatch offset at the summing node walks with code.
-   At ss_hot the summing node swings only 50 to 55 mV mid-quadrant, and in this sample its offset
-   reaches -29 to -34 mV at codes 5 to 8. The gain and output stages are DC coupled and amplify
-   the offset with the signal, so at the detector's data clock buffer the high phase is lost at
-   codes 5, 7 and 8 (duty cycle 0.09 at code 6). Without the data clock, SQ stops, the late tap
-   holds a stale value and the early/late characteristic is flat from code 3 to 9 with a false
-   zero near code 7. All 17 wrong bits were taken at codes 5, 7 and 8, and the PRBS check, seeded
-   from the received bits, counts each up to three times. This was shown by holding the code for
-   two controller cycles at each of codes 62 to 18 in the failing deck with its own seed.
-
-   Attempt 1 coupled the gain stage to the summing node through 234 fF with its gates biased from
-   the summing node's common mode through 9 kohm (2.1 ns). The data clock's duty cycle stayed
-   within 0.38 to 0.46, and the failing sample and ss_hot sample 2 counted no error (137 and 134
-   bits). ff_cold sample 1 then counted 14 errors in 176 bits during acquisition, so the change
-   was not taken into the design. These runs used ideal R and C so that the sample's mismatch
-   draws stayed the same. A second coupling at the output stage cost 23% of the mid-quadrant
-   swing. The row stands in the pending list.

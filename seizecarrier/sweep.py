@@ -1,4 +1,4 @@
-"""Step size and INL of an interpolator phase sweep written by benches/interpolator_sweep.sp."""
+"""Step size, INL and load duty cycle of an interpolator sweep written by benches/interpolator_sweep.sp."""
 
 import argparse
 import math
@@ -8,6 +8,7 @@ from pathlib import Path
 
 CODES = 64
 IDEAL_STEP_DEG = 360.0 / CODES
+PERIOD_S = 1 / 1.4e9
 SWEEP_FILE = "interpolator_sweep.txt"
 HARMONIC = "third_harmonic_pct"
 
@@ -16,25 +17,30 @@ class SweepError(Exception):
     pass
 
 
-def read_sweep(path: Path):
-    """Phases in degrees by code, and the summing-node third harmonic if the deck wrote one."""
+def parse_sweep(path: Path):
+    """Phases in degrees and load crossings in seconds by code, and the summing-node third
+    harmonic if the deck wrote one."""
     if not path.exists():
         raise SweepError(f"{path} missing: the deck did not write its sweep")
-    phases, harmonic = {}, None
+    phases, crossings, harmonic = {}, {}, None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 2:
-            raise SweepError(f"{path}:{number}: expected two fields, got {line!r}")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number: {fields[1]!r}") from None
-        if not math.isfinite(value):
-            raise SweepError(f"{path}:{number}: not finite: {fields[1]!r}")
+        expected = 2 if fields[0] == HARMONIC else 4
+        if len(fields) != expected:
+            raise SweepError(f"{path}:{number}: expected {expected} fields, got {line!r}")
+        values = []
+        for field in fields[1:]:
+            try:
+                value = float(field)
+            except ValueError:
+                raise SweepError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise SweepError(f"{path}:{number}: not finite: {field!r}")
+            values.append(value)
         if fields[0] == HARMONIC:
-            harmonic = value
+            harmonic = values[0]
             continue
         try:
             code = int(fields[0])
@@ -42,13 +48,36 @@ def read_sweep(path: Path):
             raise SweepError(f"{path}:{number}: not a code: {fields[0]!r}") from None
         if not 0 <= code < CODES or code in phases:
             raise SweepError(f"{path}:{number}: code {code} out of range or repeated")
+        phase, rise, fall = values
         # the deck writes phases in [0, 360); anything else is a failed measurement
-        if not 0.0 <= value < 360.0:
-            raise SweepError(f"{path}:{number}: phase {value} of code {code} outside 0..360")
-        phases[code] = value
+        if not 0.0 <= phase < 360.0:
+            raise SweepError(f"{path}:{number}: phase {phase} of code {code} outside 0..360")
+        # a crossing is a time within the few nanoseconds of a run, or -1 where the load
+        # did not cross
+        for value in (rise, fall):
+            if value != -1 and not 0.0 < value < 1e-8:
+                raise SweepError(f"{path}:{number}: crossing {value} of code {code} is no time")
+        phases[code] = phase
+        crossings[code] = (rise, fall)
     if len(phases) != CODES:
         raise SweepError(f"{path}: {len(phases)} of {CODES} codes")
-    return [phases[code] for code in range(CODES)], harmonic
+    return ([phases[code] for code in range(CODES)],
+            [crossings[code] for code in range(CODES)], harmonic)
+
+
+def read_sweep(path: Path):
+    """Phases in degrees by code, and the summing-node third harmonic if the deck wrote one."""
+    phases, _, harmonic = parse_sweep(path)
+    return phases, harmonic
+
+
+def duty_error_deg(rise: float, fall: float) -> float:
+    """Departure of the high phase from half a period, in degrees of carrier."""
+    # a window one period long without both crossings holds no clock cycle
+    if rise < 0 or fall < 0:
+        return 180.0
+    high = (fall - rise) % PERIOD_S
+    return abs(360.0 * high / PERIOD_S - 180.0)
 
 
 def steps(phases):
@@ -63,19 +92,23 @@ def steps(phases):
     return result
 
 
-def figures(phases):
-    """min_step_deg, max_step_deg and inl_deg of a 64-code sweep."""
+def figures(phases, crossings=None):
+    """min_step_deg, max_step_deg and inl_deg of a 64-code sweep, and load_duty_error_deg,
+    the worst over the codes, where the load's crossings are given."""
     step = steps(phases)
     unwrapped = [phases[0]]
     for value in step[:-1]:
         unwrapped.append(unwrapped[-1] + value)
     error = [phase - IDEAL_STEP_DEG * code for code, phase in enumerate(unwrapped)]
     mean = sum(error) / len(error)
-    return {
+    result = {
         "min_step_deg": min(step),
         "max_step_deg": max(step),
         "inl_deg": max(abs(value - mean) for value in error),
     }
+    if crossings is not None:
+        result["load_duty_error_deg"] = max(duty_error_deg(*pair) for pair in crossings)
+    return result
 
 
 def printed(log: Path, name: str) -> bool:
@@ -94,11 +127,11 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
-        phases, harmonic = read_sweep(folder / SWEEP_FILE)
+        phases, crossings, harmonic = parse_sweep(folder / SWEEP_FILE)
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(phases).items():
+    for name, value in figures(phases, crossings).items():
         print(f"{name} = {value:.4f}")
     if harmonic is not None and not printed(folder / "run.log", HARMONIC):
         print(f"{HARMONIC} = {harmonic:.4f}")

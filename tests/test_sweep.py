@@ -12,9 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def write(folder: Path, phases, harmonic=None):
-    lines = ["# code phase_deg"]
-    lines += [f"{code} {phase % 360.0:.6f}" for code, phase in enumerate(phases)]
+PERIOD = 1 / 1.4e9
+
+
+def write(folder: Path, phases, harmonic=None, crossings=None):
+    if crossings is None:
+        crossings = [(1.45e-9, 1.45e-9 + PERIOD / 2)] * len(phases)
+    lines = ["# code phase_deg load_rise_s load_fall_s"]
+    lines += [f"{code} {phase % 360.0:.6f} {rise:.6e} {fall:.6e}"
+              for code, (phase, (rise, fall)) in enumerate(zip(phases, crossings))]
     if harmonic is not None:
         lines.append(f"third_harmonic_pct {harmonic}")
     (folder / sweep.SWEEP_FILE).write_text("\n".join(lines) + "\n")
@@ -134,6 +140,41 @@ def test_double_cycle_sweep_is_caught():
     assert figures["inl_deg"] == pytest.approx(5.625 * 31.5)
 
 
+def test_duty_known_answer():
+    # high for 0.4 of a period is 36 degrees short of half
+    rise = 1.5e-9
+    assert sweep.duty_error_deg(rise, rise + 0.4 * PERIOD) == pytest.approx(36.0, abs=1e-6)
+    assert sweep.duty_error_deg(rise, rise + 0.55 * PERIOD) == pytest.approx(18.0, abs=1e-6)
+
+
+def test_duty_fall_before_rise():
+    # low for 150 ps from 1.40 ns, so high for 564.3 ps of the 714.3 ps period
+    assert sweep.duty_error_deg(1.55e-9, 1.40e-9) == pytest.approx(104.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(-1, 1.6e-9), (1.5e-9, -1), (-1, -1)])
+def test_duty_without_crossing_is_a_lost_phase(rise, fall):
+    assert sweep.duty_error_deg(rise, fall) == 180.0
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.58), (0.58, 0.45)])
+def test_worst_duty_in_either_order(first, second):
+    crossings = [(1.5e-9, 1.5e-9 + PERIOD / 2)] * 64
+    crossings[6] = (1.5e-9, 1.5e-9 + first * PERIOD)
+    crossings[41] = (1.5e-9, 1.5e-9 + second * PERIOD)
+    figures = sweep.figures([5.625 * code for code in range(64)], crossings)
+    assert figures["load_duty_error_deg"] == pytest.approx(0.08 * 360.0, abs=1e-6)
+
+
+def test_script_prints_duty(tmp_path):
+    crossings = [(1.45e-9, 1.45e-9 + PERIOD / 2)] * 64
+    crossings[7] = (1.9e-9, 1.9e-9 + 0.3 * PERIOD - PERIOD)
+    write(tmp_path, [5.625 * code for code in range(64)], crossings=crossings)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["load_duty_error_deg"] == pytest.approx(72.0, abs=1e-3)
+
+
 def test_script_prints_figures_and_harmonic(tmp_path):
     write(tmp_path, [5.625 * code + 17.0 for code in range(64)], harmonic=3.25)
     result = run(tmp_path)
@@ -142,6 +183,13 @@ def test_script_prints_figures_and_harmonic(tmp_path):
     assert figures["min_step_deg"] == pytest.approx(5.625, abs=1e-3)
     assert figures["inl_deg"] == pytest.approx(0.0, abs=1e-3)
     assert figures["third_harmonic_pct"] == pytest.approx(3.25)
+
+
+def test_read_sweep_gives_phases_and_harmonic(tmp_path):
+    write(tmp_path, [5.625 * code + 3.0 for code in range(64)], harmonic=4.5)
+    phases, harmonic = sweep.read_sweep(tmp_path / sweep.SWEEP_FILE)
+    assert phases[10] == pytest.approx(59.25)
+    assert harmonic == pytest.approx(4.5)
 
 
 def test_harmonic_not_repeated_when_deck_printed_it(tmp_path):
