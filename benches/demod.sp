@@ -10,7 +10,7 @@ whole demodulator from reset at 50 mvpp
 .param preset_code = 0
 .param preset_until = 0
 .param reset_until = 20n
-.param stop = 250n
+.param stop = 230n
 
 * supplies, the demodulator alone on vdd_core
 vcore vdd_core 0 {vdd}

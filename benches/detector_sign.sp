@@ -68,7 +68,7 @@ let edge = 125e-12
 echo "# offset_deg late_full_mv" > detector_sign.txt
 
 * lock search: the first five bits carry no flip
-tran 1p 7n 0 10p
+tran 1p 7n 0 20p
 let carrier_difference = v(data_p) - v(data_n)
 let clock_difference = v(xdetector.edge_p) - v(xdetector.edge_n)
 meas tran carrier_cross when carrier_difference=0 cross=1 td=5n > /dev/null
@@ -94,7 +94,7 @@ foreach offset 15 30 45 60 75 -15 -30 -45 -60 -75
   let delay = delay - period*floor(delay/period)
   alterparam clock_delay=$&delay
   reset
-  tran 1p 16n 0 10p
+  tran 1p 16n 0 20p
   let late_difference = v(late_full_p) - v(late_full_n)
   let late_mean = 0
   meas tran late_mean avg late_difference from=4n to=16n > /dev/null

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the requirements and the plan alone,
 by hand calculation and by working concrete cases through it. A second review of the plan added
-three cases (R2-1 to R2-3). Each finding below gives the failing case, the fix built into the
-first circuit, and the run that covers it. Status is that of the runs named in the README's table
-of results.
+three cases (R2-1 to R2-3), and a review of the first circuit five more (D2-1 to D2-5). Each
+finding below gives the failing case, the fix, and the run that covers it. Status is that of the
+runs named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -110,5 +110,48 @@ of results.
        output stage whose wiring sets the I and Q phases.
      - moderate
      - The whole interpolator cell, with its buffers, quadrant select, core and output stage, is
-       to be drawn and swept extracted.
-     - Not built yet; the interpolator layout stands in the pending list with this rule.
+       drawn (layout/interpolator.py) and swept extracted.
+     - signoff/interpolator.toml: DRC, LVS, extraction and extracted_inl at every corner. Every
+       row of the demodulator runs the extracted interpolator.
+   * - D2-1
+     - ss_hot, mismatch sample 1, 50 mVpp: the per-unit core pairs (0.55 um per unit weight at
+       L 0.15) give the summing node an offset that walks with code, -29 to -34 mV at codes 5 to
+       8 against a 50 mV swing. The data clock loses its high phase and the loop turns about a
+       false zero (79 errors).
+     - serious
+     - Core pairs at L 0.5 and 1.44 um per unit weight (8.7 times the gate area), wider loads,
+       L 0.25 buffer, gain and output pairs, smaller MIM pole capacitors in place of the added
+       gate capacitance.
+     - interpolator_duty (own row, two mismatch samples at every corner, at most 39 degrees),
+       which fails on the first circuit at ss_hot (68 to 113 degrees); demod_corners_errors.
+   * - D2-2
+     - tt, 20 mVpp: the limiter gain is 26.2 dB against 26 dB, and lower at a crossing with low
+       passives. The benches also biased the limiter from an ideal reference, which hid the
+       loss at the passives corners.
+     - moderate
+     - Stages 1 and 2 swing 800 mV, input pairs at L 0.18, 2 pF couplings, the third pair W 40,
+       boost pairs retuned to a loop gain of 0.66 at ff_cold. The limiter benches take their
+       bias from swing_bias.
+     - limiter_gain_margin (at least 28 dB) and limiter_boost_loop_gain (at most 0.7), own rows
+       at the locked corners, and limiter_gain at the crossed corners (make crossed).
+   * - D2-3
+     - Every corner: the edge clock drives three clock pairs and the data clock five, and no run
+       reported the skew or the data sampling phase that results.
+     - moderate
+     - Every demod run prints both clock buffers' delays, their skew and the data clock's phase
+       after each carrier crossing at lock (median and 10 to 90% range).
+     - demod at every corner and sample (README, clock timing inside the detector).
+   * - D2-4
+     - The tails, mirrors and the converter were tuned at the four locked corners only.
+     - serious
+     - Each block's shortest bench is run at seven crossings (make crossed).
+     - README, crossed corners.
+   * - D2-5
+     - The clean-clone CI run took 47 times the CPU time of one demod run alone, too long for
+       two cores.
+     - serious
+     - KLU and the standard trtol in the whole-circuit and detector benches, a TMAX in the
+       detector bench, demod runs that stop at 230 ns, and acquisition and hold runs that start
+       from the predicted lock and restart only when the measured distance misses the row's
+       range.
+     - README, CI time against one demod run.

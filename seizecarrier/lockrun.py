@@ -22,7 +22,7 @@ DECK = ROOT / "benches" / "demod.sp"
 MODES = {
     # settling after release, the whole run after release, and the start distances taken as they are
     "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 15.5)},
-    "hold": {"settle": 60e-9, "length": 150e-9, "accepted": (0.0, 1.5)},
+    "hold": {"settle": 60e-9, "length": 145e-9, "accepted": (0.0, 1.5)},
 }
 # a quarter code over the row's 14, so that a restart still clears it where the lock of the second
 # run differs a little from that of the first
