@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid rtl build typ check test clean
+CROSSED := ss_low_passives_cold,ff_high_passives_hot,ff_low_passives_hot,sf_cold,sf_hot,fs_cold,fs_hot
+
+.PHONY: setup gmid rtl layout build typ corners crossed pi-layout check test clean
 
 setup: build/setup.stamp
 
@@ -28,10 +30,30 @@ build/rtl/controller.json: rtl/controller.sv
 	mkdir -p build/rtl
 	yosys -q -p "read_slang $<; synth -top controller; check -assert; write_json $@"
 
-build: gmid rtl
+# the drawn interpolator, never committed
+layout: build/layout/interpolator.gds
+
+build/layout/interpolator.gds: layout/interpolator.py | setup
+	$(PYTHON) layout/interpolator.py $@
+
+build: gmid rtl layout
 
 typ: build
 	$(SIGNOFF) sim signoff/seizecarrier.toml demod --corner tt --samples 0
+
+corners: build
+	$(SIGNOFF) sim signoff/seizecarrier.toml demod --out build/corners
+
+# each block's shortest bench at the crossings of the specification's ranges; detector_sign
+# and limiter_duty take two mismatch samples there
+crossed: build
+	$(SIGNOFF) sim signoff/crossed/crossed.toml limiter_gain converter_pulse bias_loop bias_startup \
+		interpolator_sweep --corner $(CROSSED) --samples 0 --out build/crossed/blocks
+	$(SIGNOFF) sim signoff/crossed/crossed.toml limiter_duty detector_sign --corner $(CROSSED) \
+		--samples 2 --out build/crossed/mismatch
+
+pi-layout: layout
+	$(SIGNOFF) run signoff/interpolator.toml
 
 test: setup
 	$(PYTHON) -m pytest -q tests
