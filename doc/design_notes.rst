@@ -170,6 +170,39 @@ Offset of the summing node walked with code
    53 mV and the mid-quadrant summing swing 39 mV (64 and 56 mV before), and the duty-cycle
    error was still 39 degrees. The MIM capacitors were then reduced as above.
 
+Interpolator layout
+-------------------
+
+Buffers spread over the cell height
+   The first extracted sweep gave 28 degrees of INL at ss_hot. The buffers' internal nets ran
+   through every row on closely spaced parallel wires, which added 20 to 30 fF to each, and the
+   buffer outputs lost about 40% of their swing. The buffers were moved into consecutive rows of
+   their own, and later over the two ends of the unit array.
+
+Buffer loads too short for Magic
+   At l 0.49 um Magic reported the high-resistance poly narrower than 0.35 um (P+ poly.1a),
+   because it takes the resistor body as its marker less 0.08 um at each end. Every
+   res_high_po needs l of at least 0.51 um. The resized buffer loads (w 6, l 3.89) pass.
+
+Summing-net wiring
+   With the core pairs at L 0.5 the extracted INL was 8.2 degrees at ss_hot with a 15 degree
+   duty-cycle error of the load, because each summing net carried about 100 fF of tracks across
+   a 152 um array that every unit's local wires crossed. The I and Q core rows now face one
+   summing channel, with the clock and summing pairs crossed over at the centre line at a 6 um
+   unit pitch. The summing nets carry 60 fF, and the extracted INL at ss_hot is 3.8 degrees
+   (signoff run of signoff/interpolator.toml), against 1.1 degrees on the schematic.
+
+Implant spacing and dummy ties
+   Neighbouring core devices left nsdm gaps of 0.37 um, which the implant rules refuse, so the
+   implant is filled along each row. The dummies of the row drawn upside down lost their source
+   tie to the tap strip and are tied on their gate side.
+
+Junctions of the summing nodes counted twice
+   Magic gives the whole diffusion area of each summing net to one finger of a neutralisation
+   device (as 23.55 um2, ps 176 um), on top of each core device's own drain area, because those
+   devices have source and drain on one net. The extracted summing nodes therefore carry their
+   junction capacitance about twice, and the extracted figures err on the slow side.
+
 CML-to-CMOS converter
 ---------------------
 
@@ -238,3 +271,31 @@ Limit cycle of 12 codes
    samples behind the synchroniser, which added a cycle of delay to the two synchronising flops.
    The majority now takes the synchroniser's output and the two samples before it, and the limit
    cycle at tt spans 8 codes (9 to 17) over 15 controller cycles.
+
+Lock moved with amplitude
+   At tt the first circuit locked near code 16 at 20 mVpp, 12.5 at 50 mVpp and 8 at 800 mVpp
+   (hold and demod runs), because the limiter's delay falls as its input grows. A hold run that
+   started from the 50 mVpp lock began 3.5 to 4.5 codes off, outside the two codes of its row.
+   The acquisition and hold runs now start from a lock predicted for each corner and amplitude.
+
+Start between two locks
+   The half-rate detector locks to either crossing, so codes 32 apart are both locks. After reset
+   the controller steps up for about three cycles before its first late sample arrives, so a run
+   started 14.5 codes above the tt lock passed 16 codes and settled at the other lock (46.1
+   against 14.1). The rows take the distance from the start to the lock that the run reaches.
+
+Lock read over one window
+   The mean code over the 85 ns window that acquire_excursion judges differed from the
+   whole-cycle mean by up to 1.6 codes (13.0 to 14.1 against 12.5 at tt), enough to push a start
+   under 14 codes. The lock of an acquisition or hold run is the whole-cycle mean after pull-in,
+   and an acquisition starts 14.25 codes from the predicted lock so that a restart still clears 14.
+
+CI time
+   The clean-clone CI run of the first circuit took 47 times the CPU time of one demod run. KLU
+   gave the demod run the same figures in 74% of the time on this host (not the 40% measured on
+   another), and the standard trtol (option xtrtol=7) 3% more. detector_sign stepped at 1 ps
+   because its tran had no TMAX; a TMAX of 20 ps with KLU took a fifth of the time and moved no
+   late_full level by more than 2 mV. The demod runs stop at 230 ns and the hold runs 145 ns after
+   release. Drawing the interpolator undid much of this, because the extracted cell holds 288
+   transistor fingers against 174 devices in the schematic, and 1027 wiring capacitors, so every
+   whole-circuit run takes about twice as long with the extracted interpolators (README).
