@@ -287,8 +287,10 @@ Start between two locks
 Lock read over one window
    The mean code over the 85 ns window that acquire_excursion judges differed from the
    whole-cycle mean by up to 1.6 codes (13.0 to 14.1 against 12.5 at tt), enough to push a start
-   under 14 codes. The lock of an acquisition or hold run is the whole-cycle mean after pull-in,
-   and an acquisition starts 14.25 codes from the predicted lock so that a restart still clears 14.
+   under 14 codes. The lock of an acquisition or hold run is the whole-cycle mean after pull-in.
+   Even so, two runs at ss_hot found locks 1.3 codes apart, and a restart placed 14.25 codes from
+   the first run's lock started 13.74 codes from its own (clean-clone CI run at a1d6be1). A
+   restart is placed 15.75 codes from the first run's lock.
 
 CI time
    The clean-clone CI run of the first circuit took 47 times the CPU time of one demod run. KLU

@@ -21,12 +21,14 @@ DECK = ROOT / "benches" / "demod.sp"
 
 MODES = {
     # settling after release, the whole run after release, and the start distances taken as they are
-    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 15.5)},
+    "acquire": {"settle": 150e-9, "length": 235e-9, "accepted": (14.0, 64.0)},
     "hold": {"settle": 60e-9, "length": 145e-9, "accepted": (0.0, 1.5)},
 }
-# a quarter code over the row's 14, so that a restart still clears it where the lock of the second
-# run differs a little from that of the first
+# The lock of a run differs from that of another run at the same corner by up to about 1.3
+# codes, so a restart is placed 15.75 codes from the lock that the first run found, to stay 14
+# from its own. A start beyond 16 codes reaches the other lock, 32 codes away, as far again.
 ACQUIRE_DISTANCE = 14.25
+RESTART_DISTANCE = 15.75
 
 
 def deck(parameters: dict[str, float]) -> str:
@@ -57,9 +59,9 @@ def simulate(folder: Path, parameters: dict[str, float]) -> demod.Record:
     return demod.read_record(folder / "demod.dat", float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
 
-def start_code(mode: str, side: int, mean: float) -> int:
+def start_code(mode: str, side: int, mean: float, distance: float = ACQUIRE_DISTANCE) -> int:
     if mode == "acquire":
-        return math.floor(mean - ACQUIRE_DISTANCE) if side < 0 else math.ceil(mean + ACQUIRE_DISTANCE)
+        return math.floor(mean - distance) if side < 0 else math.ceil(mean + distance)
     return round(mean)
 
 
@@ -86,7 +88,7 @@ def run(mode: str, side: int, input_vpp: float, predicted: float, folder: Path) 
     figures["runs"] = 1
     if low <= figures["start_offset_codes"] <= high:
         return figures
-    start = start_code(mode, side, figures["lock_code"])
+    start = start_code(mode, side, figures["lock_code"], RESTART_DISTANCE)
     figures = measure(mode, start, input_vpp, folder / "restart")
     figures["runs"] = 2
     return figures

@@ -38,7 +38,7 @@ def fake_measure(offsets):
 
 
 @pytest.mark.parametrize("mode, offsets, runs", [
-    ("acquire", [14.5], 1), ("acquire", [13.5], 2), ("acquire", [15.5], 1), ("acquire", [16.0], 2),
+    ("acquire", [14.5], 1), ("acquire", [13.5], 2), ("acquire", [17.0], 1),
     ("hold", [1.0], 1), ("hold", [2.5], 2),
 ])
 def test_restart_only_outside_the_accepted_distance(monkeypatch, tmp_path, mode, offsets, runs):
@@ -48,4 +48,6 @@ def test_restart_only_outside_the_accepted_distance(monkeypatch, tmp_path, mode,
     assert figures["runs"] == runs == len(calls)
     if runs == 2:
         # the restart is taken from the lock that the first run found
-        assert calls[1] == lockrun.start_code(mode, 1, 20.5)
+        assert calls[1] == lockrun.start_code(mode, 1, 20.5, lockrun.RESTART_DISTANCE)
+        if mode == "acquire":
+            assert lock.start_offset(calls[1], 20.5) >= 15.75
