@@ -123,7 +123,9 @@ runs named in the README's table of results.
        L 0.25 buffer, gain and output pairs, smaller MIM pole capacitors in place of the added
        gate capacitance.
      - interpolator_duty (own row, two mismatch samples at every corner, at most 39 degrees),
-       which fails on the first circuit at ss_hot (68 to 113 degrees); demod_corners_errors.
+       which fails on the first circuit at ss_hot (68 to 113 degrees) and is met on the resized
+       schematic (24.5), but missed on the extracted cell (69.9 at ss_hot, pending);
+       demod_corners_errors, met at every corner and sample with the extracted cell.
    * - D2-2
      - tt, 20 mVpp: the limiter gain is 26.2 dB against 26 dB, and lower at a crossing with low
        passives. The benches also biased the limiter from an ideal reference, which hid the
@@ -154,4 +156,5 @@ runs named in the README's table of results.
        detector bench, demod runs that stop at 230 ns, and acquisition and hold runs that start
        from the predicted lock and restart only when the measured distance misses the row's
        range.
-     - README, CI time against one demod run.
+     - README, CI time against one demod run: 35 times, not met, because the extracted
+       interpolators double the time of every whole-circuit run.

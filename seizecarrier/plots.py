@@ -32,7 +32,7 @@ def interpolator_plot(runs: Path, output: Path) -> None:
     upper.legend(ncol=4, fontsize="small")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
-    figure.suptitle("interpolator, schematic, interpolator_sweep")
+    figure.suptitle("interpolator, extracted, interpolator_sweep")
     figure.tight_layout()
     figure.savefig(output, dpi=90, metadata={"Description": NOTE})
     plt.close(figure)
@@ -45,7 +45,7 @@ def code_plot(runs: Path, output: Path) -> None:
     axis.step(step_times * 1e9, values, where="post")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("data code (unwrapped)")
-    axis.set_title("demod at tt, 50 mVpp, from reset, schematic")
+    axis.set_title("demod at tt, 50 mVpp, from reset, extracted interpolators")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90, metadata={"Description": NOTE})

@@ -22,9 +22,9 @@ one on the majority of its last three early/late samples.
 
 | block | file | function |
 |---|---|---|
-| limiter | circuits/limiter.sp | 100 ohm termination, three resistively loaded CML stages (600, 600 and 300 mV), MIM coupling between stages |
+| limiter | circuits/limiter.sp | 100 ohm termination, three resistively loaded CML stages (800, 800 and 300 mV) with boost pairs, MIM coupling between stages |
 | phase_detector | circuits/phase_detector.sp | DETFF1 to DETFF3 of cml_latch and cml_mux, level-shifting cml_buffer clocks, slave-latch taps, demodulating and dummy muxes |
-| interpolator | circuits/interpolator.sp | degenerated buffers with sign crossbars, 16 arctangent-weighted units with their own pairs, gain and output stages |
+| interpolator | circuits/interpolator.sp, layout/interpolator.py | degenerated buffers with sign crossbars, 16 arctangent-weighted units with their own pairs sized for matching, gain and output stages; drawn and extracted |
 | cml_to_cmos | circuits/cml_to_cmos.sp | complementary amplifier (NMOS pair on the tap, lvt PMOS pair behind source followers), threshold replica, two inverters |
 | swing_bias | circuits/swing_bias.sp | reference diode, replica half circuit, servo amplifier driving the tail diode, start-up |
 | demodulator | circuits/demodulator.sp | the top level, with estimated wire loads between blocks |
@@ -32,64 +32,184 @@ one on the majority of its last three early/late samples.
 
 ## Results
 
-Figures are the worst over the corners and samples that each row runs, from the whole
-`signoff run signoff/seizecarrier.toml` on 8 cores (schematic, estimated wire loads). Corners are
-tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
+the clean-clone `.ci/run` at commit 41fdf39 on this host (8 cores). In every row the interpolator is its
+extracted layout (capacitance only); the other blocks are schematic, with estimated wire loads between
+blocks, which is why the sign-off prints "on the schematic" beside each row. Corners are tt (1.80 V, 27 C),
+ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 130 | tt, lock at 110 ns | met |
-| power | at most 60 mW | 43.1 mW | tt | met |
-| demod_corners_errors | 0 errors | 79 in 167 | ss_hot sample 1 (0 in the other 7 runs) | pending |
-| demod_corners_bits | at least 48 | 124 | tt sample 1 | met |
-| acquire_excursion | at most 6 codes | 4.26 | ss_hot, start above | met |
+| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 114 | tt | met |
+| power | at most 60 mW | 42.5 mW | tt | met |
+| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 0 in 106 | ff_cold sample 1 (0 errors in all 8 runs) | met |
+| acquire_excursion | at most 6 codes | 4.51 | ss_hot, start above | met |
 | acquire_errors, acquire_bits | 0 errors in at least 48 bits | 0 in 53 | all 8 runs | met |
-| acquire_start | at least 14 codes | 14.07 | ss_cold, start above | met |
+| acquire_start | at least 14 codes | 14.26 | ff_cold, start below | met |
 | hold_errors, hold_bits | 0 errors in at least 48 bits | 0 in 52 | all 8 runs, 20 and 800 mVpp | met |
-| hold_start | at most 2 codes | 0.50 | tt, 800 mVpp | met |
-| interpolator_min_step | at least 1.5 deg | 4.78 | ff_cold | met on the schematic |
-| interpolator_max_step | at most 10 deg | 6.87 | ff_cold | met on the schematic |
-| interpolator_inl | at most 6 deg (stretch 3) | 3.32 | ff_cold | met on the schematic, stretch missed |
+| hold_start | at most 2 codes | 0.94 | ss_hot, 20 mVpp | met |
+| interpolator_min_step | at least 1.5 deg | 5.08 | ss_hot | met, extracted |
+| interpolator_max_step | at most 10 deg | 7.40 | ss_hot | met, extracted |
+| interpolator_inl | at most 6 deg (stretch 3) | 3.81 | ss_hot | met, extracted, stretch missed at ss_hot |
+| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 3.81 | ss_hot | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
 | bias_startup | at most 2 us | 0 | every corner | met |
-| limiter_gain (own row) | at least 26 dB | 26.2 | tt | met |
-| limiter_duty (own row) | at most 10 deg, 3 sigma | 6.5 | 20 seeds at tt | met |
-| converter_pulse_high, _low (own rows) | 614 to 814 ps | 685 and 744 | ss_cold | met |
+| limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
+| limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
+| limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met |
+| interpolator_duty (own row) | at most 39 deg | 69.9 | ss_hot sample 1 | missed, pending (schematic: 24.5) |
+| converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
-In every demod run the late tap was also read at 16 phases spread over one carrier period after
-each controller clock edge (figures late_phase_disagreements and late_cycles_read). The readings
-disagreed in at most 8 of 49 controller cycles (ss_cold sample 2), where successive early/late
-samples differ near lock. A tap that passed the opposite crossing's sample while transparent would
-disagree in nearly every cycle.
+The model and controller rows are not built yet and stand in signoff/pending. interpolator_duty, met on
+the schematic interpolator, is missed on the extracted one under mismatch (tt 35.1 and 25.3, ss_hot 69.9
+and 45.9, ss_cold 47.7 and 38.9, ff_cold 17.9 and 15.1 degrees), because the drawn cell's wiring takes
+swing from its summing node. Under mismatch the schematic interpolator's INL also reached 10.8 degrees
+and its steps 1.30 to 10.41 degrees (ss_hot, one of four samples); the locked interpolator rows carry no
+samples.
+
+In every demod run the late tap was also read at 16 phases spread over one carrier period after each
+controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
+opposite crossing's sample while transparent would disagree in nearly every cycle.
 
 ![interpolator steps and INL at the four corners](doc/interpolator_sweep.png)
 
 ![data code from reset at tt](doc/demod_code.png)
 
-The plots are generated by `python3 -m seizecarrier.plots` from the run folders of that sign-off
-run.
+## Interpolator layout
 
-Rows not yet met and parts not yet built are listed, with their reasons, in signoff/pending,
-which CI prints.
+![interpolator layout](doc/interpolator_layout.png)
+
+layout/interpolator.py draws the whole cell in gdstk (`make layout` writes build/layout/interpolator.gds,
+which is never committed). The 16 units stand in one row in the order 8, 6, 10, 4, 12, 2, 14, 0, 15, 1,
+13, 3, 11, 5, 9, 7, so that units of equal weight sit at mirrored places, with a shorted dummy unit and
+the neutralisation devices at each end. The I core row is drawn upside down under the Q row, so both
+face one summing channel, and the clock and summing pairs cross over at the centre line. The I and Q
+buffers are mirrored over the two ends of the array, each in its own guard ring. The summing loads are
+split in A B B A order, and the gain and output stages are mirrored about the centre. Every port is
+labelled on met3. The buffer, gain and output loads are single devices in mirrored places, not
+interdigitated.
+
+| figure | value |
+|---|---|
+| area | 16,077 um2 (123.8 x 129.8 um) |
+| devices matched by LVS | 194, and 27 ports |
+| wiring capacitance (extraction, capacitance only) | 1,078 fF |
+| transistor fingers in the extracted netlist | 288, against 174 transistors in the schematic |
+
+`make pi-layout` draws the cell and runs `signoff run signoff/interpolator.toml`: DRC in the kit's
+KLayout deck and in Magic, LVS, extraction and the 64-code sweep of the extracted netlist at every corner,
+and the planted layout fault (tests/faults/unit_tail_by_position.patch), which LVS must catch. Magic gives
+the whole diffusion of each summing net to one finger of a neutralisation device, whose source and drain
+are both on that net, so the extracted summing nodes carry their junction capacitance about twice and the
+extracted figures err on the slow side.
+
+## Clock timing inside the detector
+
+Every demod run prints the delay of the detector's two clock buffers from their pins to the clock pairs,
+their skew (data minus edge), and the phase of the data clock after each crossing of the limited carrier
+from lock to the end of the run (90 degrees is the carrier's peak). The edge clock drives three clock
+pairs and the data clock five. Figures from `make corners` (below), extracted interpolators.
+
+| corner and sample | edge buffer (ps) | data buffer (ps) | skew (ps) | sampling phase, median (deg) | 10th to 90th percentile (deg) |
+|---|---|---|---|---|---|
+| tt (no mismatch) | 35.5 | 46.4 | 10.9 | 87.6 | 70.1 to 110.5 |
+| tt sample 1 | 29.8 | 43.3 | 13.5 | 90.5 | 73.4 to 114.5 |
+| tt sample 2 | 31.0 | 43.0 | 12.0 | 98.8 | 79.3 to 116.6 |
+| ss_hot sample 1 | 28.9 | 46.3 | 17.5 | 86.5 | 46.9 to 126.4 |
+| ss_hot sample 2 | 32.4 | 45.7 | 13.3 | 90.5 | 62.3 to 112.1 |
+| ss_cold sample 1 | 33.6 | 47.8 | 14.3 | 92.2 | 63.8 to 123.7 |
+| ss_cold sample 2 | 34.5 | 46.8 | 12.3 | 97.1 | 75.7 to 113.6 |
+| ff_cold sample 1 | 24.9 | 35.5 | 10.6 | 95.8 | 79.7 to 114.4 |
+| ff_cold sample 2 | 25.5 | 35.0 | 9.5 | 99.8 | 80.4 to 114.7 |
+
+The data buffer is 9.5 to 17.5 ps (4.8 to 8.8 degrees of the carrier) slower than the edge buffer. Over
+the limit cycle the data clock samples up to 43 degrees from the peak (10th and 90th percentiles of the
+sampling instants, ss_hot sample 1), and its median lies within 10 degrees of the peak in every run.
+
+## Whole demodulator at every corner
+
+`make corners` runs the demod bench at every corner with its fixed-seed mismatch samples, as the sign-off
+run does, and prints lock time, errors and bits for each run.
+
+| corner and sample | lock time (ns) | lock code | bits | errors | power (mW) |
+|---|---|---|---|---|---|
+| tt (no mismatch) | 46.9 | 63.36 | 114 | 0 | 42.5 |
+| tt sample 1 | 46.9 | 63.36 | 113 | 0 | 41.9 |
+| tt sample 2 | 46.9 | 0.07 | 113 | 0 | 43.1 |
+| ss_hot sample 1 | 46.9 | 62.50 | 113 | 0 | 34.5 |
+| ss_hot sample 2 | 41.2 | 62.93 | 117 | 0 | 35.5 |
+| ss_cold sample 1 | 46.9 | 62.64 | 113 | 0 | 35.3 |
+| ss_cold sample 2 | 41.2 | 62.93 | 117 | 0 | 36.6 |
+| ff_cold sample 1 | 58.3 | 4.00 | 106 | 0 | 51.8 |
+| ff_cold sample 2 | 58.3 | 4.00 | 106 | 0 | 53.5 |
+
+Run: `make corners` at commit b9c03de on this host (build/corners), extracted interpolators, 9 runs,
+5,347 CPU seconds.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at seven crossings of the specification's ranges beyond
+the four locked corners, through signoff/crossed/crossed.toml, which adds those corners to
+signoff/seizecarrier.toml and which CI does not run: ss with low passives at 1.71 V and -40 C, ff with
+high passives and ff with low passives at 1.71 V and 85 C, and sf and fs at 1.71 V, -40 C and 85 C.
+detector_sign and limiter_duty take two mismatch samples there. Every row held at every crossing.
+
+| bench | row | worst at the crossings | where | status |
+|---|---|---|---|---|
+| limiter_gain | limiter_gain_margin (at least 28 dB) | 28.67 dB | ff_high_passives_hot | met |
+| limiter_gain | limiter_boost_loop_gain (at most 0.7) | 0.621 | fs_cold | met |
+| limiter_duty | limiter_duty (at most 10 deg, 3 sigma) | 4.31 deg of 2 samples | ff_high_passives_hot | met |
+| converter_pulse | converter_pulse_high, _low (614 to 814 ps) | 763.2 and 665.0 ps | ff_high_passives_hot | met |
+| bias_loop | bias_phase_margin (at least 45 deg) | 77.4 deg | sf_cold | met |
+| bias_startup | bias_startup (at most 2 us), bias_final_swing (270 to 330 mV) | 0 us, 292.2 mV | fs_hot | met |
+| detector_sign | detector_sign, detector_sign_points | 0 wrong of 10, 2 samples | every crossing | met |
+| interpolator_sweep | min step, max step, INL (schematic) | 5.01, 6.61 and 1.78 deg | ss_low_passives_cold | met |
+
+The runs were made with the commands of `make crossed` on this host: converter_pulse, bias_loop and
+bias_startup at commit 196e3c3, the others at a102112, with the interpolator still schematic
+(build/crossed/static, blocks and mismatch). The extracted interpolator was not swept at the crossings.
 
 ## Use
 
-`make typ` runs the whole demodulator from reset at 1.8 V and 27 C, 50 mVpp, and prints the lock
-time (the first reversal of the code) and the errors against PRBS 2^7-1. `make check` is the test
-command that CI runs: it builds the gm/ID tables and the controller from source, runs
-`signoff run` on each configuration in signoff/, prints signoff/pending and runs the unit tests
-(`python3 -m pytest tests`). `make gmid` alone writes the gm/ID tables to build/gmid.
+`make typ` runs the whole demodulator from reset at 1.8 V and 27 C, 50 mVpp, and prints the lock time (the
+first reversal of the code) and the errors against PRBS 2^7-1. `make corners`, `make crossed` and
+`make pi-layout` are described above. `make check` is the test command that CI runs: it builds the gm/ID
+tables, the controller and the interpolator's layout from source, runs `signoff run` on each configuration
+in signoff/, prints signoff/pending and runs the unit tests (`python3 -m pytest tests`). `make gmid` alone
+writes the gm/ID tables to build/gmid.
+
+The plots are generated by `python3 -m seizecarrier.plots --runs DIR` from the run folders of a sign-off
+run.
 
 ## Simulation speed and CI time
 
-The whole demodulator holds 530 MOSFETs (the two interpolators 174 each). With a 20 ps
-time-step limit it simulates at about 50 ns per CPU minute (a 320 ns demod run takes about 7 CPU
-minutes; the acquire runs' 220 ns search and 255 ns restart took 279 s and 293 s). `.ci/run` on a
-clean clone took 26 minutes of wall time on 8 cores (190 CPU minutes), almost all of it in the
-sign-off run's whole-circuit benches. On a machine with 2 cores the same run would take about
-1.7 hours, close to the 2-hour limit of one CI run.
+The whole demodulator holds 530 transistors on the schematic. With both interpolators extracted it holds
+758 transistor fingers (288 for each interpolator against 174 transistors in its schematic) and 2,054
+wiring capacitors, which roughly doubles the CPU time of every whole-circuit run. The figures below are CPU
+seconds (user plus system) on this host, measured while other simulations shared it.
+
+| run | CPU s |
+|---|---|
+| demod at tt, the first circuit's deck (SPARSE, trtol 1, 320 ns), schematic: the reference run | 551 |
+| the same with KLU, and with KLU and xtrtol=7 (same lock time, bits, errors and power) | 408, 397 |
+| demod at tt, today's deck (KLU, xtrtol=7, 230 ns), schematic interpolators | 369 |
+| demod at tt, today's deck, extracted interpolators | 613 |
+| `make corners`, 9 demod runs, extracted interpolators | 5,347 |
+| detector_sign, one sample: 1 ps steps, then TMAX 10 ps and KLU, then TMAX 20 ps | 281, 53, 50 |
+| interpolator_sweep at tt, schematic | 86 |
+
+`.ci/run` on a clean clone at 41fdf39 (empty HOME, ../shared beside it) took 47.6 minutes of wall time on
+8 cores and 19,488 CPU seconds (325 CPU minutes, user plus system), 35 times the reference demod run
+above. The aim of at most 18 times is not met: on a host with 2 cores the same run would take about 2.7
+hours, over the 2-hour limit of one CI run.
+
+Most of that time is in the whole-circuit benches (demod, acquire and hold, 25 to 27 runs at about 600
+CPU seconds each with the extracted interpolators). The acquisition and hold runs start from the lock
+predicted for their corner and amplitude (the `--predicted` lists in signoff/seizecarrier.toml), and a
+run restarts only where the measured distance misses the row's range, so a stale prediction costs one
+more run and never a wrong figure.
 
 ## Tools
 
@@ -98,7 +218,9 @@ sign-off run's whole-circuit benches. On a machine with 2 cores the same run wou
 | signoff | the project's sign-off. It runs every bench at every corner and mismatch sample and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is in signoff/pending. |
 | ngspice 45 with XSPICE d_cosim | all circuit simulation; the controller runs in it on Icarus Verilog through d_cosim |
 | Icarus Verilog 13, Yosys with read_slang | the controller, compiled for d_cosim and synthesised as a check |
-| SKY130 PDK ($PDK_ROOT/sky130A) | device models, corners and the kit flip-flop that loads the outputs |
+| SKY130 PDK ($PDK_ROOT/sky130A) | device models, corners, layer map and rules, and the kit flip-flop that loads the outputs |
+| gdstk | draws the interpolator's layout |
+| Magic, Netgen, KLayout | DRC, LVS and extraction, run by signoff; KLayout also renders the layout picture (layout/render.py) |
 | Python 3.11, NumPy, pytest, Matplotlib | gm/ID tables, measurements and their tests, plots |
 
 ## Layout of the project
@@ -108,7 +230,8 @@ sign-off run's whole-circuit benches. On a machine with 2 cores the same run wou
 | circuits | one block a file, hand-written SPICE subcircuits |
 | benches | ngspice decks, the bench's PRBS source and its d_cosim top |
 | rtl | the controller and its d_cosim wrapper |
+| layout | the interpolator's layout script and its picture renderer |
 | seizecarrier | gm/ID tables and the measurements (errors, lock, sweep, detector sign) |
-| signoff | the sign-off configuration, its copy of the locked limits, and signoff/pending |
-| tests | unit tests of the measurements; tests/cases holds inputs that the project writes |
+| signoff | the sign-off configurations, their copies of the locked limits, signoff/pending, and signoff/crossed (the crossed corners, not run by CI) |
+| tests | unit tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 | doc | design review and design notes |
