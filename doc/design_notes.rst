@@ -192,6 +192,14 @@ Summing-net wiring
    unit pitch. The summing nets carry 60 fF, and the extracted INL at ss_hot is 3.8 degrees
    (signoff run of signoff/interpolator.toml), against 1.1 degrees on the schematic.
 
+Duty-cycle row missed on the drawn cell
+   interpolator_duty, met on the resized schematic (worst 24.5 degrees over four samples a corner),
+   was missed with the extracted cell: 69.9 degrees at ss_hot sample 1, 45.9 in sample 2 and 47.7 at
+   ss_cold sample 1 (clean-clone CI run at 41fdf39). Nominal duty-cycle error rose from under 0.1 to
+   6.4 degrees at ss_hot. The drawn cell's wiring, 60 fF on each summing net and 70 fF on each core
+   gate net, lowers the drive and the summing swing, so the same offset moves the crossing further.
+   No fix was tried on the drawn cell yet; the row stands pending.
+
 Implant spacing and dummy ties
    Neighbouring core devices left nsdm gaps of 0.37 um, which the implant rules refuse, so the
    implant is filled along each row. The dummies of the row drawn upside down lost their source
