@@ -195,9 +195,10 @@ Summing-net wiring
 Duty-cycle row missed on the drawn cell
    interpolator_duty, met on the resized schematic (worst 24.5 degrees over four samples a corner),
    was missed with the extracted cell: 69.9 degrees at ss_hot sample 1, 45.9 in sample 2 and 47.7 at
-   ss_cold sample 1 (clean-clone CI run at 41fdf39). Nominal duty-cycle error rose from under 0.1 to
-   6.4 degrees at ss_hot. The drawn cell's wiring, 60 fF on each summing net and 70 fF on each core
-   gate net, lowers the drive and the summing swing, so the same offset moves the crossing further.
+   ss_cold sample 1 (clean-clone CI run at 41fdf39). Without mismatch the extracted cell gives
+   6.4 degrees at ss_hot, where the schematic gave under 0.1 at every crossed corner. The wiring,
+   60 fF on each summing net and 70 fF on each core gate net, lowers the drive and the summing
+   swing, so the same offset moves the crossing further.
    No fix was tried on the drawn cell yet; the row stands pending.
 
 Implant spacing and dummy ties
