@@ -1,7 +1,7 @@
 """Acquisition and hold runs of the whole demodulator.
 
-Each run starts from a code a known distance from the lock predicted for its corner, and measures
-that lock in the same run, as the mean code over the window that the row judges. Where the
+Each run starts from a code a known distance from the lock predicted for its corner and amplitude,
+and measures that lock in the same run, as the whole-cycle mean code after pull-in. Where the
 measured distance falls outside the range that the row needs, a second run restarts from the lock
 that the first one found, and only the second run's figures are given.
 """

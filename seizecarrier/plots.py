@@ -20,12 +20,9 @@ def interpolator_plot(runs: Path, output: Path) -> None:
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     codes = np.arange(sweep.CODES)
     for corner in CORNERS:
-        phases, _ = sweep.read_sweep(runs / "interpolator_sweep" / corner / sweep.SWEEP_FILE)
-        step = np.array(sweep.steps(phases))
-        unwrapped = phases[0] + np.concatenate(([0.0], np.cumsum(step[:-1])))
-        error = unwrapped - sweep.IDEAL_STEP_DEG * codes
-        upper.plot(codes, step, marker=".", label=corner)
-        lower.plot(codes, error - error.mean(), marker=".", label=corner)
+        phases, _, _ = sweep.parse_sweep(runs / "interpolator_sweep" / corner / sweep.SWEEP_FILE)
+        upper.plot(codes, sweep.steps(phases), marker=".", label=corner)
+        lower.plot(codes, sweep.inl(phases), marker=".", label=corner)
     upper.set_ylabel("step (deg)")
     lower.set_ylabel("INL (deg)")
     lower.set_xlabel("code")

@@ -65,12 +65,6 @@ def parse_sweep(path: Path):
             [crossings[code] for code in range(CODES)], harmonic)
 
 
-def read_sweep(path: Path):
-    """Phases in degrees by code, and the summing-node third harmonic if the deck wrote one."""
-    phases, _, harmonic = parse_sweep(path)
-    return phases, harmonic
-
-
 def duty_error_deg(rise: float, fall: float) -> float:
     """Departure of the high phase from half a period, in degrees of carrier."""
     # a window one period long without both crossings holds no clock cycle
@@ -92,19 +86,24 @@ def steps(phases):
     return result
 
 
+def inl(phases):
+    """Deviation of each code's phase from the ideal 5.625-degree line, mean offset removed."""
+    unwrapped = [phases[0]]
+    for value in steps(phases)[:-1]:
+        unwrapped.append(unwrapped[-1] + value)
+    error = [phase - IDEAL_STEP_DEG * code for code, phase in enumerate(unwrapped)]
+    mean = sum(error) / len(error)
+    return [value - mean for value in error]
+
+
 def figures(phases, crossings=None):
     """min_step_deg, max_step_deg and inl_deg of a 64-code sweep, and load_duty_error_deg,
     the worst over the codes, where the load's crossings are given."""
     step = steps(phases)
-    unwrapped = [phases[0]]
-    for value in step[:-1]:
-        unwrapped.append(unwrapped[-1] + value)
-    error = [phase - IDEAL_STEP_DEG * code for code, phase in enumerate(unwrapped)]
-    mean = sum(error) / len(error)
     result = {
         "min_step_deg": min(step),
         "max_step_deg": max(step),
-        "inl_deg": max(abs(value - mean) for value in error),
+        "inl_deg": max(abs(value) for value in inl(phases)),
     }
     if crossings is not None:
         result["load_duty_error_deg"] = max(duty_error_deg(*pair) for pair in crossings)

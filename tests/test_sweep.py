@@ -185,9 +185,9 @@ def test_script_prints_figures_and_harmonic(tmp_path):
     assert figures["third_harmonic_pct"] == pytest.approx(3.25)
 
 
-def test_read_sweep_gives_phases_and_harmonic(tmp_path):
+def test_parse_sweep_gives_phases_and_harmonic(tmp_path):
     write(tmp_path, [5.625 * code + 3.0 for code in range(64)], harmonic=4.5)
-    phases, harmonic = sweep.read_sweep(tmp_path / sweep.SWEEP_FILE)
+    phases, _, harmonic = sweep.parse_sweep(tmp_path / sweep.SWEEP_FILE)
     assert phases[10] == pytest.approx(59.25)
     assert harmonic == pytest.approx(4.5)
 
