@@ -202,7 +202,8 @@ seconds (user plus system) on this host, measured while other simulations shared
 
 `.ci/run` on a clean clone at 41fdf39 (empty HOME, ../shared beside it) took 47.6 minutes of wall time on
 8 cores and 19,488 CPU seconds (325 CPU minutes, user plus system), 35 times the reference demod run
-above. The aim of at most 18 times is not met: on a host with 2 cores the same run would take about 2.7
+above, which was not measured alone. That run failed on interpolator_duty alone, which now stands in
+signoff/pending. The aim of at most 18 times is not met: on a host with 2 cores the same run would take about 2.7
 hours, over the 2-hour limit of one CI run.
 
 Most of that time is in the whole-circuit benches (demod, acquire and hold, 25 to 27 runs at about 600
