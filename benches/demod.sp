@@ -10,7 +10,8 @@ whole demodulator from reset at 50 mvpp
 .param preset_code = 0
 .param preset_until = 0
 .param reset_until = 20n
-.param stop = 230n
+* the latest lock from reset at any corner and sample is 58 ns, so 180 ns leaves 75 bits
+.param stop = 180n
 
 * supplies, the demodulator alone on vdd_core
 vcore vdd_core 0 {vdd}
@@ -97,12 +98,13 @@ xload_late controller_clock late 0 0 vdd vdd late_flop sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 * klu and the standard trtol, which the xspice devices would otherwise lower to 1, gave
-* the same figures in three quarters of the time
+* the same figures in three quarters of the time. the clock pulses' breakpoints set the
+* steps, so a tmax of 100 ps gives the same figures with a quarter fewer steps than 20 ps
 option klu
 option xtrtol=7
 shell iverilog -g2012 -o bench_logic.vvp $ROOT/rtl/controller.sv $ROOT/rtl/controller_cosim.sv $ROOT/benches/prbs7.sv $ROOT/benches/bench_logic.sv
 save time data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock rf_p rf_n xdut.limited_p xdut.limited_n xdut.xdetector.clock_p xdut.xdetector.clock_n xdut.xdetector.edge_p xdut.xdetector.edge_n xdut.edge_clock_p xdut.edge_clock_n xdut.data_clock_p xdut.data_clock_n vdd vcore#branch
-tran 2p $&stop_time 0 20p
+tran 2p $&stop_time 0 100p
 meas tran core_current avg vcore#branch from=$&power_from to=$&stop_time
 let power_mw = -core_current * supply * 1000
 echo "power_mw = $&power_mw"

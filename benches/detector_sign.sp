@@ -65,10 +65,12 @@ save data_p data_n late_full_p late_full_n xdetector.edge_p xdetector.edge_n
 let period = 1/1.4e9
 let half = period/2
 let edge = 125e-12
+let low = @vsupply[dc] - 0.3
+let high = @vsupply[dc]
 echo "# offset_deg late_full_mv" > detector_sign.txt
 
 * lock search: the first five bits carry no flip
-tran 1p 7n 0 20p
+tran 1p 7n 0 100p
 let carrier_difference = v(data_p) - v(data_n)
 let clock_difference = v(xdetector.edge_p) - v(xdetector.edge_n)
 meas tran carrier_cross when carrier_difference=0 cross=1 td=5n > /dev/null
@@ -87,14 +89,19 @@ let buffer_delay_ps = 1e12*buffer_delay
 echo "limiter_delay_ps = $&limiter_delay_ps"
 echo "clock_buffer_delay_ps = $&buffer_delay_ps"
 
-* each point is a new plot, so the lock is carried in a variable.
+* each point is a new plot, so the lock is carried in a variable. the clocks move by alter, not
+* by alterparam, whose reset parses the netlist again and drops the options above.
 foreach offset 15 30 45 60 75 -15 -30 -45 -60 -75
   let period = 1/1.4e9
   let delay = $lock_delay + ($offset)*period/360
   let delay = delay - period*floor(delay/period)
-  alterparam clock_delay=$&delay
-  reset
-  tran 1p 16n 0 20p
+  let width = half - edge
+  let quarter = delay + period/4
+  alter @vedge_p[pulse] = [ $&low $&high $&delay $&edge $&edge $&width $&period ]
+  alter @vedge_n[pulse] = [ $&high $&low $&delay $&edge $&edge $&width $&period ]
+  alter @vdata_p[pulse] = [ $&low $&high $&quarter $&edge $&edge $&width $&period ]
+  alter @vdata_n[pulse] = [ $&high $&low $&quarter $&edge $&edge $&width $&period ]
+  tran 1p 16n 0 100p
   let late_difference = v(late_full_p) - v(late_full_n)
   let late_mean = 0
   meas tran late_mean avg late_difference from=4n to=16n > /dev/null
