@@ -10,7 +10,7 @@ whole demodulator from reset at 50 mvpp
 .param preset_code = 0
 .param preset_until = 0
 .param reset_until = 20n
-* the latest lock from reset at any corner and sample is 58 ns, so 180 ns leaves 75 bits
+* the latest lock at any corner and sample comes 58 ns into the run, so 180 ns leaves 75 bits
 .param stop = 180n
 
 * supplies, the demodulator alone on vdd_core

@@ -199,7 +199,49 @@ Duty-cycle row missed on the drawn cell
    6.4 degrees at ss_hot, where the schematic gave under 0.1 at every crossed corner. The wiring,
    60 fF on each summing net and 70 fF on each core gate net, lowers the drive and the summing
    swing, so the same offset moves the crossing further.
-   No fix was tried on the drawn cell yet; the row stands pending.
+
+   Where the offset arises, ss_hot sample 1 of the extracted cell, mean and peak-to-peak of each
+   differential node over the last carrier period of a code (a copy of the sweep deck, every fourth
+   code): the summing node carries -0.1 to -6.3 mV of mean against 60 to 82 mV peak to peak, the
+   gain stage -12 to -35 mV against 149 to 200 mV, the output stage -21 to -56 mV against 210 to
+   287 mV and the load -29 to -73 mV against 260 to 350 mV. At code 32, where the summing node's
+   mean is 0.1 mV, the gain stage's output still carries -12 mV, about 5 mV at its input. The walking
+   offset of the core pairs and the gain stage's own offset are of one size, and the DC-coupled
+   gain, output and load stages add theirs, against a summing swing that the node's capacitance
+   sets: at 1.4 GHz its 200 fF or so (60 fF of wiring, about 30 fF of junction that the extraction
+   counts twice, the gain pair's gates and the core drains) has about 570 ohm of reactance against
+   the 1 kohm load.
+
+   The row's second attempt, after the resized core pairs, halved the summing load (l 5.55 um in a
+   copy of the extracted netlist), so that the DC offset falls by half while the swing at 1.4 GHz
+   falls by about a quarter: 58.5 and 24.9 degrees in samples 1 and 2 at ss_hot, still missed. With
+   the junction that the extraction counts twice removed from the same netlist (and the load as
+   drawn) the figures are 59.5 and 39.0 degrees, so the double count is not the cause of the miss.
+   The third attempt coupled the gain stage to the summing node through 0.5 pF with its gates
+   biased from the summing node's common mode through 40 kohm (20 ns), in the extracted netlist of
+   a trial layout. The sweep's operating point, taken with one clock of each pair high, stores 220
+   mV across the coupling, which leaves with the 20 ns time constant, so no output crossing came
+   within a code's 2.8 ns. A coupling would need its capacitors charged at an operating point with
+   the clocks balanced, in the sweep and in the whole-circuit decks, and the ff_cold acquisition
+   that the 2.1 ns coupling of the schematic's attempt 1 upset to be run again. Neither was done;
+   the row stands pending with its three attempts. These runs are copies of the ss_hot decks of
+   ``signoff sim signoff/seizecarrier.toml interpolator_sweep --corner ss_hot --samples 2`` at commit
+   b2545fc, run with its start-up file; that run gave 69.9 and 45.9 degrees.
+
+Wider fingers tried and dropped
+   Each finger is a device in the extracted netlist, so a trial layout drew the buffers' pairs,
+   tails and crossbar, and the gain and output pairs and tails, with fingers of up to 11 um: 234
+   fingers in place of 288, 11% less CPU time for the demod run at tt, DRC, LVS and extraction
+   clean, and the same wiring on the summing and core gate nets within 1 fF. The extracted
+   netlist's mismatch draws follow its device list, so every sample became a new draw, and the
+   whole demodulator then counted 40 errors in ss_hot mismatch sample 1, with the data clock's
+   sampling phase down to 36.8 degrees at the 10th percentile of the limit cycle (90 is the
+   carrier's peak) and 20 to 23 ps of clock skew (``signoff sim signoff/seizecarrier.toml demod
+   acquire hold`` with the trial layout, build/work/recal). The layout was not taken. The drawn
+   cell's two samples pass; that a third draw of the same statistics fails shows how little margin
+   the sampling phase keeps at ss_hot, where the nominal run samples 15 degrees before the peak
+   (median 75.5 degrees, ``signoff sim signoff/seizecarrier.toml demod --corner ss_hot`` at
+   b2545fc), and belongs with interpolator_duty and the sampling-phase budget.
 
 Implant spacing and dummy ties
    Neighbouring core devices left nsdm gaps of 0.37 um, which the implant rules refuse, so the
@@ -306,7 +348,35 @@ CI time
    gave the demod run the same figures in 74% of the time on this host (not the 40% measured on
    another), and the standard trtol (option xtrtol=7) 3% more. detector_sign stepped at 1 ps
    because its tran had no TMAX; a TMAX of 20 ps with KLU took a fifth of the time and moved no
-   late_full level by more than 2 mV. The demod runs stop at 230 ns and the hold runs 145 ns after
-   release. Drawing the interpolator undid much of this, because the extracted cell holds 288
+   late_full level by more than 2 mV. The demod runs stopped at 230 ns and the hold runs 145 ns
+   after release. Drawing the interpolator undid much of this, because the extracted cell holds 288
    transistor fingers against 174 devices in the schematic, and 1027 wiring capacitors, so every
    whole-circuit run takes about twice as long with the extracted interpolators (README).
+
+   Where the time goes, one demod run at tt with the extracted interpolators and signoff's start-up
+   file: 73% of the analysis is device evaluation at about 3.2 Newton iterations a step, and the
+   steps are set by the breakpoints of the four clock pulses, 16 a carrier period, with a TMAX of
+   20 ps adding two fifths more. A TMAX of 100 ps cut the iterations over the first 60 ns from
+   18,323 to 13,560 (97 to 74 CPU s), and a run to 180 ns gave the lock time, lock code and errors
+   of the 20 ps run to 230 ns (46.9 ns, 63.36, none) and 42.456 against 42.477 mW. The demod run
+   stops at 180 ns: the latest lock at any corner and sample comes 58.3 ns into the run, which
+   leaves 75 bits. detector_sign moved its clocks by alterparam and reset, whose parse took 1.2 s a
+   point and dropped the KLU and xtrtol options, so the ten points ran on the default solver; the
+   clocks now move by alter, with a TMAX of 100 ps: 28.9 against 19.1 CPU s a sample at tt, every
+   late_full level within 0.4 mV but the 75 degree point's (190.4 against 207.3 mV, the same sign).
+   A demod run at tt now takes 209 CPU s alone against 272 before, and the first circuit's deck 276
+   (README).
+
+   Tried and not taken: ngspice's device bypass gave the same figures at tt in two thirds of the
+   time, but at ff_cold it read 92.6 mW against 52.6 and counted 37 errors. Clocks written as
+   behavioural sources, the same trapezoids with corners rounded over about 8 ps and no
+   breakpoints, took a third fewer iterations at tt and none fewer at ff_cold, and moved the
+   limiter delay by 4 ps; the architecture names trapezoids, and the gain did not reach ff_cold.
+   Wider fingers in the interpolator's layout saved 11% at tt but gave new mismatch draws, one of
+   which failed (interpolator layout, above).
+
+   The whole-circuit benches (demod, acquire and hold, 25 runs and one restart) took 6,034 CPU s in
+   one ``signoff sim`` at b2545fc on 8 cores, 22 times the first circuit's demod run, before
+   detector_sign (80 samples), the 16 interpolator sweeps and the rest. The aim of 18 times is out
+   of reach without fewer device evaluations in each whole-circuit run, and stands in
+   signoff/pending with the CI run's figure.

@@ -124,8 +124,11 @@ runs named in the README's table of results.
        gate capacitance.
      - interpolator_duty (own row, two mismatch samples at every corner, at most 39 degrees),
        which fails on the first circuit at ss_hot (68 to 113 degrees) and is met on the resized
-       schematic (24.5), but missed on the extracted cell (69.9 at ss_hot, pending);
-       demod_corners_errors, met at every corner and sample with the extracted cell.
+       schematic (24.5), but missed on the extracted cell (69.9 at ss_hot), pending with three
+       attempts: the gain stage's own offset and the DC-coupled stages after it take the
+       summing swing. demod_corners_errors is met at every corner and sample with the drawn
+       cell; a trial layout whose extraction drew new mismatch samples counted 40 errors at
+       ss_hot, so this finding is open (design notes, wider fingers tried and dropped).
    * - D2-2
      - tt, 20 mVpp: the limiter gain is 26.2 dB against 26 dB, and lower at a crossing with low
        passives. The benches also biased the limiter from an ideal reference, which hid the
@@ -152,9 +155,11 @@ runs named in the README's table of results.
      - The clean-clone CI run took 47 times the CPU time of one demod run alone, too long for
        two cores.
      - serious
-     - KLU and the standard trtol in the whole-circuit and detector benches, a TMAX in the
-       detector bench, demod runs that stop at 230 ns, and acquisition and hold runs that start
-       from the predicted lock and restart only when the measured distance misses the row's
-       range.
-     - README, CI time against one demod run: 35 times, not met, because the extracted
-       interpolators double the time of every whole-circuit run.
+     - KLU and the standard trtol in the whole-circuit and detector benches, a TMAX of 100 ps
+       in both, demod runs that stop at 180 ns, detector points moved by alter, and acquisition
+       and hold runs that start from the predicted lock and restart only when the measured
+       distance misses the row's range. Device bypass, breakpoint-free clocks and wider layout
+       fingers were tried and not taken (design notes, CI time).
+     - README, CI time against one demod run of the first circuit alone: not met, in
+       signoff/pending with the clean-clone CI run's figure, because each whole-circuit run
+       evaluates the extracted interpolators' 576 fingers at every step.

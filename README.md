@@ -110,23 +110,24 @@ extracted figures err on the slow side.
 Every demod run prints the delay of the detector's two clock buffers from their pins to the clock pairs,
 their skew (data minus edge), and the phase of the data clock after each crossing of the limited carrier
 from lock to the end of the run (90 degrees is the carrier's peak). The edge clock drives three clock
-pairs and the data clock five. Figures from `make corners` (below), extracted interpolators.
+pairs and the data clock five. Figures from the demod runs of `make corners` (below), extracted
+interpolators.
 
 | corner and sample | edge buffer (ps) | data buffer (ps) | skew (ps) | sampling phase, median (deg) | 10th to 90th percentile (deg) |
 |---|---|---|---|---|---|
-| tt (no mismatch) | 35.5 | 46.4 | 10.9 | 87.6 | 70.1 to 110.5 |
-| tt sample 1 | 29.8 | 43.3 | 13.5 | 90.5 | 73.4 to 114.5 |
-| tt sample 2 | 31.0 | 43.0 | 12.0 | 98.8 | 79.3 to 116.6 |
-| ss_hot sample 1 | 28.9 | 46.3 | 17.5 | 86.5 | 46.9 to 126.4 |
-| ss_hot sample 2 | 32.4 | 45.7 | 13.3 | 90.5 | 62.3 to 112.1 |
-| ss_cold sample 1 | 33.6 | 47.8 | 14.3 | 92.2 | 63.8 to 123.7 |
-| ss_cold sample 2 | 34.5 | 46.8 | 12.3 | 97.1 | 75.7 to 113.6 |
-| ff_cold sample 1 | 24.9 | 35.5 | 10.6 | 95.8 | 79.7 to 114.4 |
-| ff_cold sample 2 | 25.5 | 35.0 | 9.5 | 99.8 | 80.4 to 114.7 |
+| tt (no mismatch) | 35.5 | 46.3 | 10.9 | 89.6 | 73.2 to 114.5 |
+| tt sample 1 | 29.7 | 43.4 | 13.7 | 100.5 | 74.3 to 117.5 |
+| tt sample 2 | 30.9 | 43.0 | 12.1 | 97.6 | 79.2 to 118.1 |
+| ss_hot sample 1 | 28.6 | 45.7 | 17.0 | 94.4 | 48.6 to 130.2 |
+| ss_hot sample 2 | 32.4 | 45.9 | 13.5 | 94.5 | 65.3 to 119.7 |
+| ss_cold sample 1 | 33.6 | 48.0 | 14.4 | 96.1 | 72.0 to 128.9 |
+| ss_cold sample 2 | 34.4 | 46.9 | 12.5 | 94.2 | 66.6 to 117.5 |
+| ff_cold sample 1 | 24.9 | 35.5 | 10.5 | 96.7 | 80.1 to 115.8 |
+| ff_cold sample 2 | 25.5 | 34.9 | 9.4 | 95.5 | 78.7 to 114.1 |
 
-The data buffer is 9.5 to 17.5 ps (4.8 to 8.8 degrees of the carrier) slower than the edge buffer. Over
-the limit cycle the data clock samples up to 43 degrees from the peak (10th and 90th percentiles of the
-sampling instants, ss_hot sample 1), and its median lies within 10 degrees of the peak in every run.
+The data buffer is 9.4 to 17.0 ps (4.7 to 8.6 degrees of the carrier) slower than the edge buffer. Over
+the limit cycle the data clock samples up to 41 degrees from the peak (10th and 90th percentiles of the
+sampling instants, ss_hot sample 1), and its median lies within 11 degrees of the peak in every run.
 
 ## Whole demodulator at every corner
 
@@ -135,18 +136,21 @@ run does, and prints lock time, errors and bits for each run.
 
 | corner and sample | lock time (ns) | lock code | bits | errors | power (mW) |
 |---|---|---|---|---|---|
-| tt (no mismatch) | 46.9 | 63.36 | 114 | 0 | 42.5 |
-| tt sample 1 | 46.9 | 63.36 | 113 | 0 | 41.9 |
-| tt sample 2 | 46.9 | 0.07 | 113 | 0 | 43.1 |
-| ss_hot sample 1 | 46.9 | 62.50 | 113 | 0 | 34.5 |
-| ss_hot sample 2 | 41.2 | 62.93 | 117 | 0 | 35.5 |
-| ss_cold sample 1 | 46.9 | 62.64 | 113 | 0 | 35.3 |
-| ss_cold sample 2 | 41.2 | 62.93 | 117 | 0 | 36.6 |
-| ff_cold sample 1 | 58.3 | 4.00 | 106 | 0 | 51.8 |
-| ff_cold sample 2 | 58.3 | 4.00 | 106 | 0 | 53.5 |
+| tt (no mismatch) | 46.9 | 63.36 | 82 | 0 | 42.5 |
+| tt sample 1 | 46.9 | 63.36 | 82 | 0 | 41.9 |
+| tt sample 2 | 46.9 | 0.07 | 82 | 0 | 43.1 |
+| ss_hot sample 1 | 46.9 | 62.50 | 82 | 0 | 34.5 |
+| ss_hot sample 2 | 41.2 | 62.93 | 86 | 0 | 35.4 |
+| ss_cold sample 1 | 46.9 | 62.64 | 82 | 0 | 35.3 |
+| ss_cold sample 2 | 41.2 | 62.93 | 86 | 0 | 36.5 |
+| ff_cold sample 1 | 58.3 | 4.00 | 75 | 0 | 51.8 |
+| ff_cold sample 2 | 58.3 | 4.00 | 75 | 0 | 53.5 |
 
-Run: `make corners` at commit b9c03de on this host (build/corners), extracted interpolators, 9 runs,
-5,347 CPU seconds.
+Run: `signoff sim signoff/seizecarrier.toml demod acquire hold` at commit b2545fc on this host
+(build/work/recal_old), whose demod runs are those of `make corners`, extracted interpolators. The
+demod runs stop at 180 ns, so they count fewer bits than the 230 ns runs before them; the latest lock is
+58.3 ns after the start, 38.3 ns after reset. The 26 whole-circuit runs (9 demod, 8 acquisition and 8
+hold, and one acquisition restart) took 6,034 CPU seconds and 15 minutes on 8 cores.
 
 ## Crossed corners
 
@@ -187,30 +191,24 @@ run.
 
 The whole demodulator holds 530 transistors on the schematic. With both interpolators extracted it holds
 758 transistor fingers (288 for each interpolator against 174 transistors in its schematic) and 2,054
-wiring capacitors, which roughly doubles the CPU time of every whole-circuit run. The figures below are CPU
-seconds (user plus system) on this host, measured while other simulations shared it.
+wiring capacitors. About three quarters of a whole-circuit run's analysis is device evaluation, and its
+steps are set by the breakpoints of the four clock pulses. The figures below are CPU seconds (user plus
+system) on this host, each run alone unless said otherwise, through `signoff sim`, which also extracts
+the interpolator (about 10 s).
 
 | run | CPU s |
 |---|---|
-| demod at tt, the first circuit's deck (SPARSE, trtol 1, 320 ns), schematic: the reference run | 551 |
-| the same with KLU, and with KLU and xtrtol=7 (same lock time, bits, errors and power) | 408, 397 |
-| demod at tt, today's deck (KLU, xtrtol=7, 230 ns), schematic interpolators | 369 |
-| demod at tt, today's deck, extracted interpolators | 613 |
-| `make corners`, 9 demod runs, extracted interpolators | 5,347 |
-| detector_sign, one sample: 1 ps steps, then TMAX 10 ps and KLU, then TMAX 20 ps | 281, 53, 50 |
-| interpolator_sweep at tt, schematic | 86 |
+| demod at tt, the first circuit's deck (commit a0598bb: SPARSE, trtol 1, 320 ns, schematic interpolators): the reference run | 276 |
+| demod at tt, the deck before this work (KLU, xtrtol 7, TMAX 20 ps, 230 ns), extracted interpolators, beside five short runs | 272 |
+| demod at tt, today's deck (TMAX 100 ps, 180 ns), extracted interpolators | 209 |
+| detector_sign, one sample at tt: TMAX 20 ps with alterparam, then TMAX 100 ps with alter | 28.9, 19.1 |
+| interpolator_sweep at ss_hot, extracted, its deck alone | 63 |
+| demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
 
-`.ci/run` on a clean clone at 41fdf39 (empty HOME, ../shared beside it) took 47.6 minutes of wall time on
-8 cores and 19,488 CPU seconds (325 CPU minutes, user plus system), 35 times the reference demod run
-above, which was not measured alone. That run failed on interpolator_duty alone, which now stands in
-signoff/pending. The aim of at most 18 times is not met: on a host with 2 cores the same run would take about 2.7
-hours, over the 2-hour limit of one CI run.
-
-Most of that time is in the whole-circuit benches (demod, acquire and hold, 25 to 27 runs at about 600
-CPU seconds each with the extracted interpolators). The acquisition and hold runs start from the lock
-predicted for their corner and amplitude (the `--predicted` lists in signoff/seizecarrier.toml), and a
-run restarts only where the measured distance misses the row's range, so a stale prediction costs one
-more run and never a wrong figure.
+`.ci/run` on a clean clone at 41fdf39 took 47.6 minutes of wall time on 8 cores and 19,488 CPU seconds
+on a host whose runs were slower than today's (the demod run at tt, the deck before this work, took 613 CPU
+s there against 272 here). The aim of at most 18 times the reference run is not met and stands in
+signoff/pending.
 
 ## Tools
 
