@@ -379,4 +379,5 @@ CI time
    one ``signoff sim`` at b2545fc on 8 cores, 22 times the first circuit's demod run, before
    detector_sign (80 samples), the 16 interpolator sweeps and the rest. The aim of 18 times is out
    of reach without fewer device evaluations in each whole-circuit run, and stands in
-   signoff/pending with the CI run's figure.
+   signoff/pending: the clean-clone CI run at 5393c26 took 7,594 CPU s and 18 minutes on 8 cores,
+   27.5 times the reference run.
