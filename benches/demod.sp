@@ -99,7 +99,7 @@ xload_late controller_clock late 0 0 vdd vdd late_flop sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 * klu and the standard trtol, which the xspice devices would otherwise lower to 1, gave
 * the same figures in three quarters of the time. the clock pulses' breakpoints set the
-* steps, so a tmax of 100 ps gives the same figures with a quarter fewer steps than 20 ps
+* steps, so a tmax of 100 ps gives the same figures with 30% fewer steps than 20 ps
 option klu
 option xtrtol=7
 shell iverilog -g2012 -o bench_logic.vvp $ROOT/rtl/controller.sv $ROOT/rtl/controller_cosim.sv $ROOT/benches/prbs7.sv $ROOT/benches/bench_logic.sv

@@ -5,7 +5,6 @@ detector sign at 15 to 75 degrees either side of lock
 .param bit={9/(4*carrier)}
 .param pin_vpp=0.05
 .param edge=125p
-.param clock_delay=0
 
 vsupply vdd 0 {vdd}
 
@@ -25,11 +24,12 @@ brf_n source_n 0 v={vdd/2 - pin_vpp/2*sin(2*pi*carrier*time)*v(pattern)}
 rsource_p source_p rf_p 50
 rsource_n source_n rf_n 50
 
-* edge and data clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%
-vedge_p edge_source_p 0 pulse({vdd-0.3} {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period})
-vedge_n edge_source_n 0 pulse({vdd} {vdd-0.3} {clock_delay} {edge} {edge} {period/2-edge} {period})
-vdata_p data_source_p 0 pulse({vdd-0.3} {vdd} {clock_delay+period/4} {edge} {edge} {period/2-edge} {period})
-vdata_n data_source_n 0 pulse({vdd} {vdd-0.3} {clock_delay+period/4} {edge} {edge} {period/2-edge} {period})
+* edge and data clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%;
+* the loop below moves them to each sampling offset
+vedge_p edge_source_p 0 pulse({vdd-0.3} {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vedge_n edge_source_n 0 pulse({vdd} {vdd-0.3} 0 {edge} {edge} {period/2-edge} {period})
+vdata_p data_source_p 0 pulse({vdd-0.3} {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
+vdata_n data_source_n 0 pulse({vdd} {vdd-0.3} {period/4} {edge} {edge} {period/2-edge} {period})
 redge_p edge_source_p edge_clock_p 200
 redge_n edge_source_n edge_clock_n 200
 rdata_p data_source_p data_clock_p 200
@@ -67,6 +67,7 @@ let half = period/2
 let edge = 125e-12
 let low = @vsupply[dc] - 0.3
 let high = @vsupply[dc]
+let width = half - edge
 echo "# offset_deg late_full_mv" > detector_sign.txt
 
 * lock search: the first five bits carry no flip
@@ -95,7 +96,6 @@ foreach offset 15 30 45 60 75 -15 -30 -45 -60 -75
   let period = 1/1.4e9
   let delay = $lock_delay + ($offset)*period/360
   let delay = delay - period*floor(delay/period)
-  let width = half - edge
   let quarter = delay + period/4
   alter @vedge_p[pulse] = [ $&low $&high $&delay $&edge $&edge $&width $&period ]
   alter @vedge_n[pulse] = [ $&high $&low $&delay $&edge $&edge $&width $&period ]

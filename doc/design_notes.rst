@@ -343,6 +343,20 @@ Lock read over one window
    the first run's lock started 13.74 codes from its own (clean-clone CI run at a1d6be1). A
    restart is placed 15.75 codes from the first run's lock.
 
+Copied decks ran with other figures
+   A run folder's deck, run again by hand for the speed trials, gave other figures and times than
+   the same deck under signoff (limiter delay 206.0 against 210.3 ps in detector_sign at tt sample
+   1, and about a third faster analysis in the demod run), because signoff's start-up file sets
+   ngbehavior=hsa and other options. Every figure kept from a copied deck was taken with
+   SPICE_USERINIT_DIR pointing at that run's start-up folder.
+
+Clock phase lost in a behavioural source
+   The trial breakpoint-free clocks put the shift of each trapezoid in braces inside the B-source
+   expression, as in {ramp / 2 + period / 4}; ngspice evaluated that shift to a different value,
+   the clocks came half a period late, and the lock moved by about 7 codes. The shift as a .param,
+   named in the expression, gives the pulse source's waveform within 13 mV at the rounded corners.
+   The trial was not taken (CI time).
+
 CI time
    The clean-clone CI run of the first circuit took 47 times the CPU time of one demod run. KLU
    gave the demod run the same figures in 74% of the time on this host (not the 40% measured on
