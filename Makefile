@@ -5,7 +5,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CROSSED := ss_low_passives_cold,ff_high_passives_hot,ff_low_passives_hot,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: setup gmid rtl layout build typ corners crossed pi-layout check test clean
+.PHONY: setup gmid rtl layout build typ corners crossed pi-layout model budget datasheet controller flow check test clean
 
 setup: build/setup.stamp
 
@@ -54,6 +54,28 @@ crossed: build
 
 pi-layout: layout
 	$(SIGNOFF) run signoff/interpolator.toml
+
+# the model's block runs and the extracted sweep that it is held to, at every corner
+model: build
+	$(SIGNOFF) sim signoff/seizecarrier.toml model --out build/model
+
+# budget and datasheet read the folder of the last whole sign-off run (make check)
+SIGNOFF_RUN ?= build/signoff/seizecarrier
+RUN_NAME ?= the signoff run in $(SIGNOFF_RUN)
+
+budget:
+	$(PYTHON) -m seizecarrier.budget --runs $(SIGNOFF_RUN)/spec
+
+datasheet:
+	$(PYTHON) -m seizecarrier.datasheet --run $(SIGNOFF_RUN) --name "$(RUN_NAME)" --output doc
+
+controller:
+	$(SIGNOFF) sim signoff/seizecarrier.toml controller_bench controller_reset --out build/controller
+
+# the routed controller and its picture for the datasheet
+flow:
+	$(PYTHON) -m seizecarrier.flow build/flow
+	flow/picture.sh build/flow/flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -60,7 +60,7 @@ option klu
 save source_0 source_180 out_p out_n load_p load_n xdut.sum_p xdut.sum_n
 let supply = @vsupply[dc]
 let period = 1/1.4e9
-let stop = 2.8n
+let stop = 4.2n
 echo "# code phase_deg load_rise_s load_fall_s" > interpolator_sweep.txt
 
 * decode as the controller does: units below nq on the q side, signs by quadrant
@@ -81,16 +81,16 @@ dowhile code lt 64
     let unit = unit + 1
   end
 
-* phase of the first rising crossing after 2.05 ns against the clock crossing before it;
+* phase of the first rising crossing after 3.45 ns against the clock crossing before it;
 * measure lines go to a file so that only figures reach the log
-* the start from the operating point has not settled by 1.35 ns at ss_hot, where a crossing
-* taken there made an 8 degree step, so the run is 2.8 ns long
+* the start from the operating point settles slowly at ss_hot: a crossing taken after 2.05 ns
+* was still up to 4 degrees off, one after 3.45 ns is within 0.1, so the run is 4.2 ns long
   tran 5p $&stop 0 10p
   let clock = v(source_0) - v(source_180)
   let output = v(out_p) - v(out_n)
   let crossing = -1
   let reference = -1
-  meas tran crossing when output=0 rise=1 td=2.05n >> measures.log
+  meas tran crossing when output=0 rise=1 td=3.45n >> measures.log
   let start = crossing - period - 20p
   meas tran reference when clock=0 rise=1 td=$&start >> measures.log
   let phase = 360*(crossing - reference)/period

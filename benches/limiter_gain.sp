@@ -61,6 +61,7 @@ echo "boost_loop_gain = $&loop_gain"
 save rf_p rf_n out_p out_n
 ac dec 50 1e6 20e9
 let gain = db(v(out_p)-v(out_n)) - db(v(rf_p)-v(rf_n))
+wrdata limiter_gain.txt gain
 meas ac gain_db find gain at=1.4e9
 meas ac peak_db max gain
 let tilt_db = peak_db - gain_db

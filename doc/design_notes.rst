@@ -116,8 +116,20 @@ First-period phase error
    The phase taken in the first period was 1 degree off because the circuit had not settled from
    its operating point. With the larger core pairs the circuit had not settled by 1.35 ns at
    ss_hot, and a step of 8.1 degrees appeared where the measured crossing moved from the second
-   period to the first. clock_180 and clock_270 start high, the run is 2.8 ns long and the
-   crossing is taken after 2.05 ns.
+   period to the first. clock_180 and clock_270 start high, and the run was made 2.8 ns long with
+   the crossing taken after 2.05 ns, which the next note shows was still too early.
+
+Sweep taken before the cell had settled
+   After the larger core pairs, the extracted cell's INL at ss_hot was 3.81 degrees against 1.1
+   to 2.7 at the other corners, with a step of 7.4 degrees between codes 60 and 61. A copy of the
+   model's drive deck run to 5.6 ns at ss_hot showed the output crossing taken after 2.05 ns still
+   off its settled value by 0.8 to 4.3 degrees depending on the code (code 8 worst), 0.1 to 0.5 after
+   2.76 ns and within 0.06 after 3.45 ns. The later a code's crossing falls in the window, the more
+   settled it is, so the error grew along the codes and jumped where the crossing moved to the
+   next period. The sweep runs 4.2 ns and takes the crossing after 3.45 ns: the extracted INL is
+   0.95 to 1.13 degrees at the four corners and the largest step 6.16 (``signoff sim
+   signoff/seizecarrier.toml interpolator_sweep --samples 0``, build/work/m_sweep2, before the
+   commit that made the change). The sweep costs half as much again.
 
 Offset of the summing node walked with code
    The demod bench counted 79 errors in ss_hot mismatch sample 1 because the offset of the
@@ -285,6 +297,30 @@ Servo amplifier in triode
 pfet_01v8 too weak
    pfet_01v8 carries 1.2 uA/um at 1.08 V of gate drive at L 0.5 (threshold near 1 V), so the
    first PMOS source gave 21 uA. The bias PMOS devices are pfet_01v8_lvt.
+
+Model
+-----
+
+Gate drive alone missed the extracted INL
+   The model first summed the I and Q gate drives' fundamental and third harmonic, weighted by the
+   unit currents of the operating points. It gave an INL of 2.6 to 3.0 degrees against the
+   extracted sweep's 0.95 to 1.13, and agreed within 2.7 to 2.8 degrees (model_inl_agreement allows
+   1.5). The short transients showed why: the third harmonic is 4.4% at the core gates but 2.1% at
+   the summing node, because the core pairs' compression and the node's pole take part of it, and
+   the gain and output stages cross later on the slower mid-quadrant waveform (65.4 degrees after
+   the summing node at code 0, 67.9 at code 11, tt). The second attempt took each side's harmonics
+   at the summing node from the drive runs where that side carries every unit, scaled by its share
+   of current and turned by the drift of its gate drive with the gates' load: 1.48, 1.51, 1.80
+   and 1.31 degrees at tt, ss_hot, ss_cold and ff_cold. The third adds the delay of the gain and
+   output stages against the slope of the summing node's crossing, fitted over the eight drive
+   runs: 0.86, 0.79, 0.64 and 1.07 degrees, which the model keeps (``signoff sim
+   signoff/seizecarrier.toml model``, build/work/model/all3). Against the unsettled sweep
+   (previous note) the same model agreed within 4.1 degrees at ss_hot.
+
+   Tried and dropped: a leakage of each drive into the summing node that does not scale with the
+   code (fitted at 3% of a side's response) agreed within 2.0 to 3.3 degrees, and a gain-stage
+   offset with a clock feedthrough after the summing node, fitted to the eight drive runs, held
+   those codes within 0.4 degrees but not the codes between them.
 
 Controller and benches
 ----------------------

@@ -106,3 +106,19 @@ def start_offset(start_code: float, lock_mean: float) -> float:
     """Distance of a start code from the locked mean, the shorter way round the 64 codes."""
     distance = abs(start_code - lock_mean) % CODES
     return float(min(distance, CODES - distance))
+
+
+def limit_cycle(times, codes, start: float) -> tuple[float, float]:
+    """Span in codes and period in seconds of the limit cycle after start, between its second and
+    last reversal, because the half cycle after the first reversal still carries the
+    acquisition's overshoot."""
+    step_times, values = steps_of(times, codes)
+    directions = np.sign(np.diff(values))
+    reversals = np.nonzero(directions[1:] != directions[:-1])[0] + 1
+    reversals = reversals[step_times[reversals] >= start][1:]
+    if reversals.size < 2:
+        raise ValueError("fewer than three reversals after lock, so no half limit cycle after the overshoot")
+    first, last = reversals[0], reversals[-1]
+    span = float(values[first:last + 1].max() - values[first:last + 1].min())
+    period = 2 * float(step_times[last] - step_times[first]) / (reversals.size - 1)
+    return span, period

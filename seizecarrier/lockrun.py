@@ -10,14 +10,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from seizecarrier import demod, lock, prbs
+from seizecarrier import demod, lock, prbs, spice
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "demod.sp"
+DECK = spice.ROOT / "benches" / "demod.sp"
 
 MODES = {
     # settling after release, the whole run after release, and the start distances taken as they are
@@ -33,29 +31,17 @@ RESTART_DISTANCE = 15.75
 
 def deck(parameters: dict[str, float]) -> str:
     """The demod deck with the signoff header and cells, and the given parameters set."""
-    text = DECK.read_text().replace("$ROOT", str(ROOT))
-    title, body = text.split("\n", 1)
+    text = DECK.read_text()
     for name, value in parameters.items():
-        body, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value:.6g}", body,
+        text, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value:.6g}", text,
                               flags=re.MULTILINE)
         if count != 1:
             raise ValueError(f"the demod deck has no single .param {name}")
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return spice.with_signoff(text)
 
 
 def simulate(folder: Path, parameters: dict[str, float]) -> demod.Record:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(parameters))
-    environment = dict(os.environ, ROOT=str(ROOT))
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", text,
-                                           flags=re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    spice.run(folder, deck(parameters))
     return demod.read_record(folder / "demod.dat", float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
 

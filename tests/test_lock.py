@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from seizecarrier import lock
 from seizecarrier.lock import excursion, find_lock, settled_lock, start_offset, unwrap
 
 CYCLE = 1 / 175e6
@@ -87,3 +88,21 @@ def test_settled_lock_without_a_whole_cycle_is_the_mean():
     mean, _ = excursion(times, codes, window, times[-1])
     assert settled_lock(times, codes, times[1], window) == pytest.approx(mean)
     assert mean == pytest.approx(np.mean(codes[10:-1]), abs=0.01)
+
+
+def test_limit_cycle_of_a_triangle():
+    # -4 to +3 about a half code, 14 controller periods of 5.714 ns, across 63 to 0
+    period = 8 / 1.4e9
+    pattern = [60, 61, 62, 63, 0, 1, 2, 3, 2, 1, 0, 63, 62, 61]
+    codes = pattern * 6
+    times = [index * period for index in range(len(codes))]
+    span, cycle = lock.limit_cycle(times, codes, 0.0)
+    assert span == 7
+    assert cycle == pytest.approx(14 * period)
+
+
+def test_limit_cycle_without_reversals_fails():
+    period = 8 / 1.4e9
+    codes = [code % 64 for code in range(40)]
+    with pytest.raises(ValueError):
+        lock.limit_cycle([index * period for index in range(40)], codes, 0.0)
