@@ -379,6 +379,16 @@ Lock read over one window
    the first run's lock started 13.74 codes from its own (clean-clone CI run at a1d6be1). A
    restart is placed 15.75 codes from the first run's lock.
 
+Setup missed at the slow corner
+   The first routed controllers missed setup at the slow corner (ss, 1.60 V, -40 C) by 1.96, then
+   0.46, 0.30 and 0.22 ns, on the code's step of one modulo 64. The stock flow maps the adder to the
+   kit's full adders (0.85 ns on that path), maps with the typical Liberty file, and reads the SDC's
+   period in nanoseconds as picoseconds for ABC. The flow now maps with the slow file and no adder
+   mapping, gives ABC the period in picoseconds, and uses ABC's area script, which left about 0.4 ns
+   more slack at the slow corner than its speed script: 0.200 ns of setup slack at slow, with the
+   clock, the derate and the port budgets as they were. At 1.60 V the -40 C file is slower than the
+   100 C one (setup slack -1.96 against -0.52 ns on one routed layout), so the slow corner is cold.
+
 Copied decks ran with other figures
    A run folder's deck, run again by hand for the speed trials, gave other figures and times than
    the same deck under signoff (limiter delay 206.0 against 210.3 ps in detector_sign at tt sample
@@ -430,4 +440,5 @@ CI time
    detector_sign (80 samples), the 16 interpolator sweeps and the rest. The aim of 18 times is out
    of reach without fewer device evaluations in each whole-circuit run, and stands in
    signoff/pending: the clean-clone CI run at 5393c26 took 7,594 CPU s and 18 minutes on 8 cores,
-   27.5 times the reference run.
+   27.5 times the reference run. With the model bench and the longer interpolator sweeps, the
+   clean-clone run at 60921a2 took 8,327 CPU s and 19.9 minutes, 30.2 times.

@@ -91,7 +91,9 @@ runs named in the README's table of results.
      - The limit cycle was counted in nominal steps.
      - moderate
      - The budget counts four codes at the largest local step.
-     - interpolator_sweep max step and acquire_excursion.
+     - ``make budget`` at every corner: the model loop's limit cycle spans 7 codes (4 on one
+       side of its mean) at the extracted sweep's largest step, against 7 codes and 80 ns in the
+       demod run at tt; acquire_excursion.
    * - R2-1
      - A data output stuck at 0 or 1 seeds the PRBS register with zeros in one polarity, which
        then predicts all zeros and counts no error.
@@ -124,9 +126,9 @@ runs named in the README's table of results.
        gate capacitance.
      - interpolator_duty (own row, two mismatch samples at every corner, at most 39 degrees),
        which fails on the first circuit at ss_hot (68 to 113 degrees) and is met on the resized
-       schematic (24.5), but missed on the extracted cell (69.9 at ss_hot), pending with three
-       attempts: the gain stage's own offset and the DC-coupled stages after it take the
-       summing swing. demod_corners_errors is met at every corner and sample with the drawn
+       schematic (24.5), but missed on the extracted cell (63.8 at ss_hot with the settled sweep),
+       out of reach after three attempts and printed as unmet: the gain stage's own offset and
+       the DC-coupled stages after it take the summing swing. demod_corners_errors is met at every corner and sample with the drawn
        cell; a trial layout whose extraction drew new mismatch samples counted 40 errors at
        ss_hot, so this finding is open (design notes, wider fingers tried and dropped).
    * - D2-2
@@ -160,6 +162,7 @@ runs named in the README's table of results.
        and hold runs that start from the predicted lock and restart only when the measured
        distance misses the row's range. Device bypass, breakpoint-free clocks and wider layout
        fingers were tried and not taken (design notes, CI time).
-     - README, CI time against one demod run of the first circuit alone: not met, in
-       signoff/pending with the clean-clone CI run's figure, because each whole-circuit run
-       evaluates the extracted interpolators' 576 fingers at every step.
+     - README, CI time against one demod run of the first circuit alone: not met (30.2 times at
+       60921a2, against 18), in signoff/pending with its three attempts, because each
+       whole-circuit run evaluates the extracted interpolators' 576 fingers at every step. The
+       whole run stays within CI's 200 CPU minutes (139).

@@ -110,6 +110,33 @@ def netlist_of(spec: dict) -> str:
     return "schematic"
 
 
+SLOW = "ss, 1.60 V, -40 C Liberty"
+FAST = "ff, 1.95 V, -40 C Liberty"
+WHERE = {
+    "controller_bench": "logic, no corner",
+    "controller_bench_checks": "logic, no corner",
+    "controller_reset": "logic, no corner",
+    "controller_setup_slow": SLOW,
+    "controller_hold_slow": SLOW,
+    "controller_setup_fast": FAST,
+    "controller_hold_fast": FAST,
+    "controller_routing": "routed controller",
+}
+
+
+def pending_rows() -> set[str]:
+    path = ROOT / "signoff" / "pending"
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.count(":") == 2:
+            names.add(key.rsplit(":", 1)[1])
+    return names
+
+
+PENDING = pending_rows()
+
+
 def row_table(spec_folder: Path) -> str:
     table = spec_folder / "table.md"
     if not table.is_file():
@@ -128,6 +155,12 @@ def row_table(spec_folder: Path) -> str:
         cells = found.pop(0)
         _, limit, worst, unit, where, _, _, status = cells
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        # signoff says "on the schematic" while any block of a bench is schematic; the
+        # figure's own source is the column before
+        status = status.replace(" on the schematic", "")
+        if spec["name"] in PENDING:
+            status += ", pending"
+        where = WHERE.get(spec["name"], where)
         lines.append((name, limit, f"{worst} {unit}".strip(), where, netlist_of(spec), status))
     return markdown_table(("row", "limit", "worst", "where", "figure from", "status"), lines)
 
@@ -184,8 +217,9 @@ def detector_plot(spec_folder: Path, output: Path) -> None:
         raise DatasheetError(f"{spec_folder / 'detector_sign'}: no mismatch samples at tt")
     for folder in folders:
         points = detector.read_points(folder / detector.FILENAME)
-        offsets = sorted(points)
-        axis.plot(offsets, [points[offset] for offset in offsets], marker=".", color="tab:blue", alpha=0.4)
+        for side in (-1, 1):
+            offsets = sorted(offset for offset in points if offset * side > 0)
+            axis.plot(offsets, [points[offset] for offset in offsets], marker=".", color="tab:blue", alpha=0.4)
     axis.axhline(0.0, color="black", linewidth=0.8)
     axis.set_xlabel("sampling offset from lock (deg)")
     axis.set_ylabel("late_full, averaged (mV)")
@@ -253,7 +287,10 @@ def write(run: Path, output: Path, name: str) -> str:
         "## Model against the transistors",
         "The model takes each unit's current from operating points, and the harmonics of the gate drives "
         "and the summing node from short transients at eight codes, of the extracted interpolator at the same "
-        "corner. It is held to the 64-code sweep of the extracted interpolator in the same run.",
+        "corner. It is held to the 64-code sweep of the extracted interpolator in the same run. Its error "
+        "count at 20 mVpp runs the controller's exact sequence over 100,000 bits at eight carrier phases, "
+        "with the jitter and the 3-sigma duty-cycle error placed against the data sample; it leaves out "
+        "the detector's clock skew, which the budget counts.",
         model_section(spec_folder),
         "## Plots",
         "![interpolator step and INL against code, extracted, every corner](interpolator_sweep.png)",

@@ -33,10 +33,12 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit 5393c26 on this host (8 cores). In every row the interpolator is its
+the clean-clone `.ci/run` at commit 60921a2 on this host (8 cores). In every row the interpolator is its
 extracted layout (capacitance only); the other blocks are schematic, with estimated wire loads between
-blocks, which is why the sign-off prints "on the schematic" beside each row. Corners are tt (1.80 V, 27 C),
-ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
+(1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
+datasheet (doc/datasheet.md) is generated from the same run and lists every row with the source of its
+figure.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -48,34 +50,103 @@ ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
 | acquire_start | at least 14 codes | 14.15 | ss_hot, start above | met |
 | hold_errors, hold_bits | 0 errors in at least 48 bits | 0 in 52 | all 8 runs, 20 and 800 mVpp | met |
 | hold_start | at most 2 codes | 1.25 | tt, 20 mVpp | met |
-| interpolator_min_step | at least 1.5 deg | 5.08 | ss_hot | met, extracted |
-| interpolator_max_step | at most 10 deg | 7.40 | ss_hot | met, extracted |
-| interpolator_inl | at most 6 deg (stretch 3) | 3.81 | ss_hot | met, extracted, stretch missed at ss_hot |
-| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 3.81 | ss_hot | met, extracted |
+| interpolator_min_step | at least 1.5 deg | 5.19 | ff_cold | met, extracted |
+| interpolator_max_step | at most 10 deg | 6.16 | ff_cold | met, extracted |
+| interpolator_inl | at most 6 deg (stretch 3) | 1.13 | ff_cold | met, extracted, stretch met |
+| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.13 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
 | bias_startup | at most 2 us | 0 | every corner | met |
+| model_inl_agreement | at most 1.5 deg | 1.07 | ff_cold | met, model against extracted |
+| model_errors, model_bits (stretch) | 0 errors in at least 100,000 bits at 20 mVpp | 0 in 100,000 | every corner | met, model |
+| controller_bench, controller_bench_checks | 0 failures in at least 1,000 checks | 0 in 1,222 | logic | met |
+| controller_reset | no unknown output after reset | 0 | logic | met |
+| controller_setup_slow, controller_hold_slow | no negative slack, 5% derate | 0.200 and 0.710 ns | ss, 1.60 V, -40 C | met, routed |
+| controller_setup_fast, controller_hold_fast | no negative slack, 5% derate | 0.788 and 0.257 ns | ff, 1.95 V, -40 C | met, routed |
+| controller_routing | no detailed-route violation | 0 | routed | met |
 | limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
 | limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
 | limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met |
-| interpolator_duty (own row) | at most 39 deg | 69.9 | ss_hot sample 1 | missed, pending (schematic: 24.5) |
+| interpolator_duty (own row) | at most 39 deg | 63.8 | ss_hot sample 1 | missed, pending after three attempts (schematic: 24.5) |
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
-The model and controller rows are not built yet and stand in signoff/pending. interpolator_duty, met on
-the schematic interpolator, is missed on the extracted one under mismatch (tt 35.1 and 25.3, ss_hot 69.9
-and 45.9, ss_cold 47.7 and 38.9, ff_cold 17.9 and 15.1 degrees), because the drawn cell's wiring takes
-swing from its summing node. Under mismatch the schematic interpolator's INL also reached 10.8 degrees
-and its steps 1.30 to 10.41 degrees (ss_hot, one of four samples); the locked interpolator rows carry no
-samples.
+interpolator_duty, met on the schematic interpolator, is missed on the extracted one under mismatch (tt
+34.3 and 24.7, ss_hot 63.8 and 41.0, ss_cold 44.3 and 36.1, ff_cold 17.8 and 15.1 degrees), because the
+drawn cell's wiring takes swing from its summing node. Three attempts are recorded in the design notes,
+and the row stands in signoff/pending with its best figure. Under mismatch the schematic interpolator's
+INL also reached 10.8 degrees and its steps 1.30 to 10.41 degrees (ss_hot, one of four samples); the
+locked interpolator rows carry no samples.
 
 In every demod run the late tap was also read at 16 phases spread over one carrier period after each
 controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
 opposite crossing's sample while transparent would disagree in nearly every cycle.
 
+The four planted faults are each caught by their row: a servo compensation capacitor drawn at a tenth of
+its area (bias_phase_margin, 38.9 degrees at ff_cold), the limiter's first pair drawn a tenth as wide
+(limiter_gain, 23.3 dB at ss_hot; the model's crossing jitter at tt goes from 3.45 to 6.70 degrees and its
+duty-cycle error from 8.9 to 20.8), the controller's majority taken over two samples (controller_bench,
+975 failures) and unit tails drawn by their place in the array (LVS of the interpolator). The jitter and
+duty-cycle figures under the fault come from `signoff sim signoff/seizecarrier.toml limiter_gain model
+--corner tt` on a copy of the tree of commit 60921a2 with the fault's patch applied (build/work/faultcopy).
+
 ![interpolator steps and INL at the four corners](doc/interpolator_sweep.png)
 
 ![data code from reset at tt](doc/demod_code.png)
+
+## Model and sampling-phase budget
+
+seizecarrier/model.py holds one function for each block. The interpolator's phase at a code is the rising
+crossing of the summing node's waveform, built from each side's harmonics (when that side carries every
+unit) scaled by the share of current on the side and turned by the drift of its gate drive with the gates'
+load, plus the delay of the gain and output stages against the slope of that crossing. The unit currents
+come from operating points, and the harmonics and delays from short transients at eight codes, of the
+extracted interpolator at the same corner (benches/model_units.sp and model_drive.sp). The detector is a
+bang-bang decision whose jitter is the limiter's output noise from .noise (benches/model_noise.sp), referred
+to its input by the gain at the carrier and taken at the zero crossing of a 20 mVpp carrier. ngspice has
+no periodic noise analysis, so this is an estimate. The duty-cycle error is 3 sigma of ten fixed-seed
+mismatch runs of the limiter_duty deck. The loop is the controller's exact sequence, and each bit is the
+data sample nearest its centre with the bit clock at 4/9 of the carrier.
+
+`make model` runs the `model` bench at every corner: the block runs, the model, and the 64-code sweep of
+the extracted interpolator that the model is held to. In the CI run its INL agreed with the extracted
+sweep within 0.86, 0.79, 0.64 and 1.07 degrees at tt, ss_hot, ss_cold and ff_cold, and it counted no error
+over 100,000 bits at 20 mVpp at any corner. Its limit cycle spans 7 codes over 80 ns, as does the demod
+run's at tt.
+
+`make budget` prints the sampling-phase budget of each corner from the folder of the last whole sign-off
+run: INL and half the largest step from the extracted sweep, the limit cycle (half its span, rounded up,
+at the largest step), the timing quantization of the 4/9 ratio, 7 sigma of the estimated noise, the 3-sigma
+duty-cycle error and the worst edge-to-data clock skew of the demod runs. In the CI run the sums are 67.7,
+78.6, 68.2 and 65.9 degrees of the 90 that a hard decision can lose, 11.4 degrees of margin at ss_hot,
+where the noise estimate (30.6 degrees) is the largest item. `make datasheet` writes doc/datasheet.md and its
+plots from the same folder.
+
+## Controller
+
+rtl/controller.sv is checked in Icarus by two testbenches. benches/controller_bench.sv reads 1,222 cycles
+of stimulus and expected outputs that seizecarrier/vectors.py writes from the model's controller (resets,
+preset loads, wraps across 63 and 0 in both directions, all eight majority patterns, two closed-loop runs
+of the model and a random stretch) and compares the code, signs and units every cycle. benches/controller_reset.sv
+starts every register unknown, applies reset for four cycles and counts the output bits still unknown after
+it. flow/controller.sh runs the controller through the kit's stock OpenROAD flow on sky130hd at 175 MHz,
+with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty files and a 5% derate. The kit has
+no ss file between 1.60 and 1.76 V, so the slow corner lies below the specification's 1.71 V, and at 1.60 V
+the cold file is the slower one. Both corners are timed on one nominal extraction of the routing.
+seizecarrier/flow.py runs the script and reads the routed design's slack at each corner, with only that
+corner's Liberty loaded, and the router's violation count.
+
+| figure | value |
+|---|---|
+| cells (no fill or tap) | 311 |
+| core | 68.1 x 68.0 um (4,629 um2) |
+| setup slack, slow and fast | 0.200 and 0.788 ns |
+| hold slack, slow and fast | 0.710 and 0.257 ns |
+| detailed-route violations | 0 |
+
+The worst setup path at the slow corner is the 1 ns bound on late into the first synchronising flop.
+
+![routed controller](doc/controller_layout.png)
 
 ## Interpolator layout
 
@@ -179,13 +250,16 @@ bias_startup at commit 196e3c3, the others at a102112, with the interpolator sti
 
 `make typ` runs the whole demodulator from reset at 1.8 V and 27 C, 50 mVpp, and prints the lock time (the
 first reversal of the code) and the errors against PRBS 2^7-1. `make corners`, `make crossed` and
-`make pi-layout` are described above. `make check` is the test command that CI runs: it builds the gm/ID
+`make pi-layout` are described above, `make model`, `make budget` and `make datasheet` under the model.
+`make controller` runs the controller's testbench and reset test, and `make flow` the OpenROAD flow, which
+also redraws doc/controller_layout.png. `make check` is the test command that CI runs: it builds the gm/ID
 tables, the controller and the interpolator's layout from source, runs `signoff run` on each configuration
 in signoff/, prints signoff/pending and runs the unit tests (`python3 -m pytest tests`). `make gmid` alone
 writes the gm/ID tables to build/gmid.
 
-The plots are generated by `python3 -m seizecarrier.plots --runs DIR` from the run folders of a sign-off
-run; those in doc/ come from the clean-clone CI run at 5393c26.
+The plots are generated by `python3 -m seizecarrier.plots --runs DIR` and `make datasheet` from the run
+folders of a sign-off run; those in doc/ come from the clean-clone CI run at 60921a2, except
+doc/interpolator_layout.png (layout/render.py) and doc/controller_layout.png (`make flow`).
 
 ## Simulation speed and CI time
 
@@ -202,17 +276,20 @@ the interpolator (about 10 s).
 | demod at tt, the deck before this work (KLU, xtrtol 7, TMAX 20 ps, 230 ns), extracted interpolators, beside five short runs | 272 |
 | demod at tt, today's deck (TMAX 100 ps, 180 ns), extracted interpolators | 209 |
 | detector_sign, one sample at tt: TMAX 20 ps with alterparam, then TMAX 100 ps with alter | 28.9, 19.1 |
-| interpolator_sweep at ss_hot, extracted, its deck alone | 63 |
+| interpolator_sweep at ss_hot, extracted, its deck alone, codes run to 2.8 ns (they now run to 4.2 ns, interpolator notes) | 63 |
 | demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
 
-`.ci/run` on a clean clone at 5393c26 (empty HOME, ../shared beside it) took 18.2 minutes of wall time on
-8 cores and 7,594 CPU seconds (127 CPU minutes, user plus system), 27.5 times the reference run above; it
+`.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
+8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
 ended SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the demodulator, every failure in
-signoff/pending, and 94 unit tests passed. On 2 cores the same work takes about an hour. The aim of at
-most 18 times is not met and stands in signoff/pending; the attempts are in the design notes (CI time).
-The clean-clone run before this work, at 41fdf39, took 47.6 minutes and 19,488 CPU seconds on a host
-whose runs were slower than today's (the demod run at tt, the deck before this work, took 613 CPU s there
-against 272 here), 35 times the reference run measured there.
+signoff/pending, and 158 unit tests passed. The model bench (four corners, each with its own sweep and ten
+mismatch runs of the limiter) and the longer interpolator sweeps added about 730 CPU seconds to the run
+before, at 5393c26 (7,594 CPU s, 27.5 times). On 2 cores the same work would take a little over an hour,
+estimated from the CPU time, within CI's two hours and its 200 CPU minutes. The aim of at most 18 times is
+not met and stands in signoff/pending; the attempts are in the design notes (CI time). The clean-clone run
+before the earlier speed work, at 41fdf39, took 47.6 minutes and 19,488 CPU seconds on a host whose runs
+were slower than today's (the demod run at tt, the deck before that work, took 613 CPU s there against 272
+here), 35 times the reference run measured there.
 
 ## Tools
 
@@ -220,7 +297,8 @@ against 272 here), 35 times the reference run measured there.
 |---|---|
 | signoff | the project's sign-off. It runs every bench at every corner and mismatch sample and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is in signoff/pending. |
 | ngspice 45 with XSPICE d_cosim | all circuit simulation; the controller runs in it on Icarus Verilog through d_cosim |
-| Icarus Verilog 13, Yosys with read_slang | the controller, compiled for d_cosim and synthesised as a check |
+| Icarus Verilog 13, Yosys with read_slang | the controller, compiled for d_cosim and synthesised as a check; its testbench and reset test |
+| OpenROAD flow scripts ($FLOW_HOME, platform sky130hd) | the controller's place and route and its slack at the slow and fast corners |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models, corners, layer map and rules, and the kit flip-flop that loads the outputs |
 | gdstk | draws the interpolator's layout |
 | Magic, Netgen, KLayout | DRC, LVS and extraction, run by signoff; KLayout also renders the layout picture (layout/render.py) |
@@ -233,8 +311,9 @@ against 272 here), 35 times the reference run measured there.
 | circuits | one block a file, hand-written SPICE subcircuits |
 | benches | ngspice decks, the bench's PRBS source and its d_cosim top |
 | rtl | the controller and its d_cosim wrapper |
+| flow | the controller's flow script, its settings, constraints and report script |
 | layout | the interpolator's layout script and its picture renderer |
-| seizecarrier | gm/ID tables and the measurements (errors, lock, sweep, detector sign) |
+| seizecarrier | gm/ID tables, the measurements (errors, lock, sweep, detector sign), the model, the budget, the controller's vectors and flow figures, and the datasheet generator |
 | signoff | the sign-off configurations, their copies of the locked limits, signoff/pending, and signoff/crossed (the crossed corners, not run by CI) |
 | tests | unit tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |
-| doc | design review and design notes |
+| doc | datasheet (generated), design review, design notes and the plots |
