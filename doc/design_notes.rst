@@ -322,6 +322,14 @@ Gate drive alone missed the extracted INL
    offset with a clock feedthrough after the summing node, fitted to the eight drive runs, held
    those codes within 0.4 degrees but not the codes between them.
 
+Limit cycle read through the overshoot
+   The demod run's limit cycle at tt, read between the first and last reversal after lock, came
+   out at 10 codes and 97 ns against the model's 7 codes and 80 ns, because the half cycle after the
+   first reversal still carries the acquisition's overshoot (5 codes up, then 5 down). It is read
+   from the second reversal on: 7 codes and 80 ns (the demod run of build/work/recal_old at tt).
+   No row judges it, so a run too short for two reversals after the overshoot prints no figure and
+   says why.
+
 Controller and benches
 ----------------------
 

@@ -7,12 +7,11 @@ decision on BPSK keeps its sign while the sum of the phase errors below stays un
 import argparse
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from seizecarrier import model, sweep
+from seizecarrier import model, spice, sweep
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LIMIT_DEG = 90.0
@@ -40,28 +39,16 @@ def read_json(path: Path) -> dict:
         raise BudgetError(f"{path}: {error}") from None
 
 
-def figure(path: Path, name: str) -> float:
-    if not path.is_file():
-        raise BudgetError(f"{path}: no such file")
-    found = re.findall(rf"^{name} = (\S+)$", path.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise BudgetError(f"{path}: {name} printed {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BudgetError(f"{path}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise BudgetError(f"{path}: {name} = {found[0]}")
-    return value
-
-
 def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
     """Largest edge-to-data clock skew of the corner's demod runs, in degrees of carrier."""
     folders = sorted(path for path in (runs / "demod").glob(f"{corner}*")
                      if path.name == corner or path.name.startswith(f"{corner}_sample_"))
     if not folders:
         raise BudgetError(f"{runs / 'demod'}: no demod run at {corner}")
-    skews = {folder.name: figure(folder / "post.log", "clock_skew_ps") for folder in folders}
+    try:
+        skews = {folder.name: spice.figure(folder / "post.log", "clock_skew_ps") for folder in folders}
+    except ValueError as error:
+        raise BudgetError(str(error)) from None
     name = max(skews, key=lambda key: abs(skews[key]))
     return abs(skews[name]) * 1e-12 * model.CARRIER_HZ * 360.0, name
 

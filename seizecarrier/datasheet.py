@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from seizecarrier import budget, demod, detector, lock, plots, sweep  # noqa: E402
+from seizecarrier import budget, demod, detector, lock, plots, spice, sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = budget.CORNERS
@@ -134,9 +133,6 @@ def pending_rows() -> set[str]:
     return names
 
 
-PENDING = pending_rows()
-
-
 def row_table(spec_folder: Path) -> str:
     table = spec_folder / "table.md"
     if not table.is_file():
@@ -147,6 +143,7 @@ def row_table(spec_folder: Path) -> str:
         if len(cells) != 8:
             raise DatasheetError(f"{table}: a row has {len(cells)} cells, not 8: {line!r}")
         by_about.setdefault(cells[0], []).append(cells)
+    pending = pending_rows()
     lines = []
     for spec in rows():
         found = by_about.get(spec["about"])
@@ -158,18 +155,11 @@ def row_table(spec_folder: Path) -> str:
         # signoff says "on the schematic" while any block of a bench is schematic; the
         # figure's own source is the column before
         status = status.replace(" on the schematic", "")
-        if spec["name"] in PENDING:
+        if spec["name"] in pending:
             status += ", pending"
         where = WHERE.get(spec["name"], where)
         lines.append((name, limit, f"{worst} {unit}".strip(), where, netlist_of(spec), status))
     return markdown_table(("row", "limit", "worst", "where", "figure from", "status"), lines)
-
-
-def read_figures(path: Path) -> dict[str, float]:
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", path.read_text(),
-                                                               flags=re.MULTILINE)}
 
 
 def model_section(spec_folder: Path) -> str:
@@ -183,7 +173,8 @@ def model_section(spec_folder: Path) -> str:
                             "jitter at 20 mVpp, rms (deg)", "duty-cycle error, 3 sigma (deg)",
                             "model errors at 20 mVpp"), lines)
     tt = json.loads((spec_folder / "model" / "tt" / "model.json").read_text())
-    transistor = read_figures(spec_folder / "demod" / "tt" / "post.log")
+    demod_log = spec_folder / "demod" / "tt" / "post.log"
+    transistor = {name: spice.figure(demod_log, name) for name in ("limit_cycle_span_codes", "limit_cycle_period_ns")}
     cycle = markdown_table(("limit cycle at tt", "span (codes)", "period (ns)"), [
         ("model loop", f"{tt['limit_cycle_span_codes']:.0f}", f"{tt['limit_cycle_period_ns']:.1f}"),
         ("transistors, demod run", f"{transistor['limit_cycle_span_codes']:.0f}",
@@ -247,11 +238,11 @@ def limiter_plot(spec_folder: Path, output: Path) -> None:
 
 
 def controller_section(spec_folder: Path) -> str:
-    figures = read_figures(spec_folder / "controller_flow" / "tt" / "command.log")
-    needed = ("cells", "area_um2", "width_um", "height_um")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise DatasheetError(f"controller_flow printed no {', '.join(missing)}")
+    log = spec_folder / "controller_flow" / "tt" / "command.log"
+    try:
+        figures = {name: spice.figure(log, name) for name in ("cells", "area_um2", "width_um", "height_um")}
+    except ValueError as error:
+        raise DatasheetError(f"controller_flow: {error}") from None
     return (f"The controller, routed on sky130hd at 175 MHz, holds {figures['cells']:.0f} cells in "
             f"{figures['width_um']:.1f} x {figures['height_um']:.1f} um ({figures['area_um2']:.0f} um2).")
 

@@ -208,14 +208,18 @@ def main(argv=None) -> int:
         count = prbs.count_errors(bits)
         spread, cycles = late_phase_spread(record, args.settle)
         timing = clock_timing(record, found.reversal_time)
-        span, period = lock.limit_cycle(record.time, record.code, found.reversal_time)
     except (OSError, ValueError) as error:
         print(f"demod: {error}", file=sys.stderr)
         return 1
     print(f"lock_time_ns = {found.reversal_time * 1e9:.2f}")
     print(f"lock_code = {found.mean % 64:.2f}")
-    print(f"limit_cycle_span_codes = {span:.0f}")
-    print(f"limit_cycle_period_ns = {period * 1e9:.1f}")
+    # no row judges the limit cycle, so a run too short for one still gives its other figures
+    try:
+        span, period = lock.limit_cycle(record.time, record.code, found.reversal_time)
+        print(f"limit_cycle_span_codes = {span:.0f}")
+        print(f"limit_cycle_period_ns = {period * 1e9:.1f}")
+    except ValueError as error:
+        print(f"demod: limit cycle not measured: {error}", file=sys.stderr)
     print(f"limiter_delay_ps = {limiter_delay * 1e12:.1f}")
     print(f"bits = {count.bits}")
     print(f"errors = {count.errors}")

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from seizecarrier import sweep
+
 CODES = 64
 EDGE_LEAD = 16
 UNITS = 16
@@ -234,24 +236,9 @@ def interpolator_phases(interpolator: Interpolator) -> list[float]:
     return phases
 
 
-def unwrapped(phases) -> np.ndarray:
-    steps = (np.diff(np.append(phases, phases[0])) + 180.0) % 360.0 - 180.0
-    return np.concatenate(([phases[0]], phases[0] + np.cumsum(steps[:-1])))
-
-
-def inl(phases) -> np.ndarray:
-    """Deviation from the ideal 5.625-degree line, mean offset removed."""
-    error = unwrapped(phases) - 360.0 / CODES * np.arange(CODES)
-    return error - error.mean()
-
-
 def inl_agreement(model_phases, measured_phases) -> float:
     """Largest difference of the two INL curves over the codes."""
-    return float(np.max(np.abs(inl(model_phases) - inl(measured_phases))))
-
-
-def steps(phases) -> np.ndarray:
-    return (np.diff(np.append(phases, phases[0])) + 180.0) % 360.0 - 180.0
+    return float(np.max(np.abs(np.subtract(sweep.inl(model_phases), sweep.inl(measured_phases)))))
 
 
 # detector
@@ -278,20 +265,6 @@ class Detector:
     """Jitter of the crossing (rms) and the duty-cycle error placed against the data sample."""
     jitter_deg: float
     duty_deg: float
-
-
-def limit_cycle(cycles: list[Cycle]) -> tuple[float, float]:
-    """Span in codes and period in controller cycles of a locked record, taken between the
-    first and last reversal of its unwrapped code."""
-    codes = [cycle.outputs.code for cycle in cycles]
-    values = np.concatenate(([0], np.cumsum(((np.diff(codes) + CODES // 2) % CODES) - CODES // 2)))
-    direction = np.sign(np.diff(values))
-    reversals = np.nonzero(direction[1:] != direction[:-1])[0] + 1
-    if reversals.size < 5:
-        raise ValueError("fewer than five reversals, so the loop did not settle into a cycle")
-    window = values[reversals[0]:reversals[-1] + 1]
-    period = 2 * (reversals[-1] - reversals[0]) / (reversals.size - 1)
-    return float(window.max() - window.min()), float(period)
 
 
 def bit_errors(phases, detector: Detector, crossing_deg: float, bits: int, seed: int,

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from seizecarrier import model, spice, sweep
+from seizecarrier import lock, model, spice, sweep
 
 BENCHES = spice.ROOT / "benches"
+CONTROLLER_PERIOD_S = model.CARRIER_PER_CONTROLLER * model.PERIOD_S
 DRIVE_CODES = range(0, model.CODES, 8)
 # the drive runs' output crossing is taken where the sweep takes its own
 SETTLED_S = 3.45e-9
@@ -41,16 +42,6 @@ def simulate(name: str, folder: Path, run_name: str | None = None, header: str |
     """Runs benches/NAME.sp in a folder of its own and returns that folder."""
     text = spice.with_signoff((BENCHES / f"{name}.sp").read_text(), header)
     return spice.run(folder / (run_name or name), text)
-
-
-def printed(path: Path, name: str) -> float:
-    found = re.findall(rf"^{name} = (\S+)$", path.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise RuntimeError(f"{path}: {name} printed {len(found)} times, not once")
-    value = float(found[0])
-    if not np.isfinite(value):
-        raise RuntimeError(f"{path}: {name} is {found[0]}")
-    return value
 
 
 def read_units(path: Path) -> np.ndarray:
@@ -98,15 +89,15 @@ def figures(folder: Path) -> dict:
     measured, _, _ = sweep.parse_sweep(simulate("interpolator_sweep", folder) / sweep.SWEEP_FILE)
 
     noise = simulate("model_noise", folder) / "model_noise.txt"
-    input_noise_v = printed(noise, "output_noise_v") / printed(noise, "gain")
+    input_noise_v = spice.figure(noise, "output_noise_v") / spice.figure(noise, "gain")
 
     duty = []
     for seed in DUTY_SEEDS:
         run = simulate("limiter_duty", folder, f"limiter_duty_seed_{seed}", mismatch_header(folder, seed))
-        duty.append(printed(run / "run.log", "duty_error_deg"))
+        duty.append(spice.figure(run / "run.log", "duty_error_deg"))
 
     phases = model.interpolator_phases(interpolator)
-    model_inl = model.inl(phases)
+    model_inl = np.array(sweep.inl(phases))
     sweep_inl = np.array(sweep.inl(measured))
     detector = model.Detector(model.crossing_jitter_deg(input_noise_v, INPUT_VPP), model.duty_three_sigma_deg(duty))
 
@@ -117,7 +108,8 @@ def figures(folder: Path) -> dict:
         crossing_deg = 360.0 * index / CARRIER_PHASES
         errors += model.bit_errors(phases, detector, crossing_deg, per_phase, seed=index + 1)
         record = model.loop(phases, crossing_deg, 400, 0)
-        span, period = model.limit_cycle(record[100:])
+        codes = [cycle.outputs.code for cycle in record[100:]]
+        span, period = lock.limit_cycle(np.arange(len(codes)) * CONTROLLER_PERIOD_S, codes, 0.0)
         spans.append(span)
         periods.append(period)
 
@@ -127,14 +119,14 @@ def figures(folder: Path) -> dict:
         "bits": per_phase * CARRIER_PHASES,
         "inl_deg": float(np.max(np.abs(model_inl))),
         "sweep_inl_deg": float(np.max(np.abs(sweep_inl))),
-        "max_step_deg": float(np.max(model.steps(phases))),
-        "min_step_deg": float(np.min(model.steps(phases))),
+        "max_step_deg": max(sweep.steps(phases)),
+        "min_step_deg": min(sweep.steps(phases)),
         "unit_current_ratio": float(currents.max() / currents.min()),
         "input_noise_uv": input_noise_v * 1e6,
         "jitter_deg": detector.jitter_deg,
         "duty_three_sigma_deg": detector.duty_deg,
         "limit_cycle_span_codes": float(max(spans)),
-        "limit_cycle_period_ns": float(np.mean(periods)) * model.CARRIER_PER_CONTROLLER * model.PERIOD_S * 1e9,
+        "limit_cycle_period_ns": float(np.mean(periods)) * 1e9,
     }
     record = dict(result, corner=os.environ.get("SIGNOFF_CORNER", ""), model_phases=list(map(float, phases)),
                   sweep_phases=list(map(float, measured)), model_inl=list(map(float, model_inl)),

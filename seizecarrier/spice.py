@@ -1,5 +1,6 @@
 """ngspice runs of the project's decks inside a command bench."""
 
+import math
 import os
 import re
 import subprocess
@@ -28,3 +29,19 @@ def run(folder: Path, text: str) -> Path:
     if result.returncode != 0 or FAILED.search((folder / "run.log").read_text()):
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
     return folder
+
+
+def figure(path: Path, name: str) -> float:
+    """A figure that a run printed exactly once as "name = number"."""
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = re.findall(rf"^{name} = (\S+)$", path.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {name} printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path}: {name} = {found[0]}")
+    return value

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from seizecarrier import model, modelrun
+from seizecarrier import lock, model, modelrun, spice, sweep
 
 STEP = 360.0 / model.CODES
 
@@ -32,27 +32,31 @@ def sinusoidal(currents, q_lag_deg=90.0, third=0.0):
     return model.Interpolator(np.asarray(currents, dtype=float), runs)
 
 
+def peak_inl(phases) -> float:
+    return max(abs(value) for value in sweep.inl(phases))
+
+
 def test_arctangent_weights_on_sines_are_linear():
     phases = model.interpolator_phases(sinusoidal(arctangent_currents()))
-    assert np.max(np.abs(model.inl(phases))) < 0.1
-    assert np.allclose(model.steps(phases), STEP, atol=0.1)
+    assert peak_inl(phases) < 0.1
+    assert np.allclose(sweep.steps(phases), STEP, atol=0.1)
 
 
 def test_uniform_weights_give_the_textbook_error():
     phases = model.interpolator_phases(sinusoidal(np.ones(model.UNITS)))
-    peak = np.max(np.abs(model.inl(phases)))
+    peak = peak_inl(phases)
     assert 3.6 < peak < 4.6
 
 
 def test_third_harmonic_costs_linearity():
     clean = model.interpolator_phases(sinusoidal(arctangent_currents()))
     distorted = model.interpolator_phases(sinusoidal(arctangent_currents(), third=0.09))
-    assert np.max(np.abs(model.inl(distorted))) > 4 * np.max(np.abs(model.inl(clean))) + 1.0
+    assert peak_inl(distorted) > 4 * peak_inl(clean) + 1.0
 
 
 def test_swapped_quadrature_runs_backwards():
     phases = model.interpolator_phases(sinusoidal(arctangent_currents(), q_lag_deg=-90.0))
-    assert np.all(model.steps(phases) < 0)
+    assert all(step < 0 for step in sweep.steps(phases))
 
 
 def test_inl_agreement_takes_the_worst_code_in_either_order():
@@ -87,16 +91,13 @@ def test_duty_three_sigma():
 
 
 def test_ideal_loop_limit_cycle():
+    # -4 to +3 codes about a half-code mean over 14 controller cycles
     record = model.loop([STEP * code for code in range(model.CODES)], 100.0, 400, 0)
-    span, period = model.limit_cycle(record[100:])
+    codes = [cycle.outputs.code for cycle in record[100:]]
+    period = model.CARRIER_PER_CONTROLLER * model.PERIOD_S
+    span, cycle = lock.limit_cycle(np.arange(len(codes)) * period, codes, 0.0)
     assert span == 7
-    assert period == 14
-
-
-def test_limit_cycle_needs_reversals():
-    record = [model.Cycle(0, model.Outputs(code % model.CODES, (0, 0, 0), (0, 0, 0))) for code in range(50)]
-    with pytest.raises(ValueError):
-        model.limit_cycle(record)
+    assert cycle == pytest.approx(14 * period)
 
 
 def test_bit_errors_known_answers():
@@ -122,8 +123,8 @@ def test_garbled_block_runs_fail(tmp_path):
         modelrun.read_drive(short, 0)
     log = tmp_path / "model_noise.txt"
     log.write_text("gain = 35.2\n")
-    with pytest.raises(RuntimeError):
-        modelrun.printed(log, "output_noise_v")
+    with pytest.raises(ValueError):
+        spice.figure(log, "output_noise_v")
     log.write_text("gain = nan\n")
-    with pytest.raises(RuntimeError):
-        modelrun.printed(log, "gain")
+    with pytest.raises(ValueError):
+        spice.figure(log, "gain")
