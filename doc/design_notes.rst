@@ -449,5 +449,6 @@ CI time
    of reach without fewer device evaluations in each whole-circuit run, and stands in
    signoff/pending: the clean-clone CI run at 5393c26 took 7,594 CPU s and 18 minutes on 8 cores,
    27.5 times the reference run. With the model bench and the longer interpolator sweeps, the
-   clean-clone run at 60921a2 took 8,327 CPU s and 19.9 minutes, 30.2 times, and the next one,
-   with the same simulations, 9,455 CPU s and 22.0 minutes, 34.3 times.
+   clean-clone run at 60921a2 took 8,327 CPU s and 19.9 minutes, 30.2 times, and three later ones
+   with the same simulations 8,446 to 10,776 CPU s (30.6 to 39.0 times, up to 180 CPU minutes), with
+   nothing else running on the host.

@@ -162,7 +162,7 @@ runs named in the README's table of results.
        and hold runs that start from the predicted lock and restart only when the measured
        distance misses the row's range. Device bypass, breakpoint-free clocks and wider layout
        fingers were tried and not taken (design notes, CI time).
-     - README, CI time against one demod run of the first circuit alone: not met (30.2 and 34.3 times
-       in two clean-clone runs of the same work, against 18), in signoff/pending with its three attempts, because each
+     - README, CI time against one demod run of the first circuit alone: not met (30.2 to 39.0 times
+       in four clean-clone runs of the same work, against 18), in signoff/pending with its three attempts, because each
        whole-circuit run evaluates the extracted interpolators' 576 fingers at every step. The
-       whole run stays within CI's 200 CPU minutes (139 and 158).
+       whole run stays within CI's 200 CPU minutes (139 to 180).

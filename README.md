@@ -282,13 +282,15 @@ the interpolator (about 10 s).
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
 8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
 ended SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the demodulator, every failure in
-signoff/pending, and 158 unit tests passed. A second clean-clone run at df7d0f4, the same simulations with
-the datasheet and documents added, took 22.0 minutes and 9,455 CPU seconds (158 CPU minutes, 34.3 times),
-with the same verdicts and 163 unit tests passed, so runs of the same work vary by about a tenth on this
-host. The model bench (four corners, each with its own sweep and ten mismatch runs of the limiter) and the
-longer interpolator sweeps added about 730 CPU seconds to the run before, at 5393c26 (7,594 CPU s, 27.5
-times). On 2 cores the same work would take about 70 to 80 minutes, estimated from the CPU time, within
-CI's two hours and its 200 CPU minutes. The aim of at most 18 times is
+signoff/pending, and 158 unit tests passed. Three more clean-clone runs of the same simulations, at df7d0f4 (datasheet and documents added),
+1346857 (records only) and 46a67be (measurement code shared with the sweep and lock modules, same figures),
+took 22.0, 20.0 and 24.7 minutes and 9,455, 8,446 and 10,776 CPU seconds (158, 141 and 180 CPU minutes,
+34.3, 30.6 and 39.0 times), each with the same verdicts and 162 or 163 unit tests passed. Nothing else ran
+on the host during them, so runs of the same work vary by about a third here, and the slowest came within
+20 CPU minutes of CI's 200. The model bench (four corners, each with its own sweep and ten mismatch runs
+of the limiter) and the longer interpolator sweeps added about 730 CPU seconds to the run before, at
+5393c26 (7,594 CPU s, 27.5 times). On 2 cores the same work would take about 70 to 95 minutes, estimated
+from the CPU time, within CI's two hours. The aim of at most 18 times is
 not met and stands in signoff/pending; the attempts are in the design notes (CI time). The clean-clone run
 before the earlier speed work, at 41fdf39, took 47.6 minutes and 19,488 CPU seconds on a host whose runs
 were slower than today's (the demod run at tt, the deck before that work, took 613 CPU s there against 272
