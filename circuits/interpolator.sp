@@ -133,10 +133,22 @@ xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.
 xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=8.005
 xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=8.005
 
+* coupling to the output stage, 3.3 ns with the output pair's gates
+* every offset up to the gain stage walks with code or sits on a small swing, so the gain
+* stage is coupled to the output stage and the output gates are biased from a replica.
+xcouple_p gain_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcouple_n gain_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=14.3
+xreturn_n coupled_n output_bias vss sky130_fd_pr__res_high_po w=0.5 l=14.3
+
+* replica of the gain stage's common mode, 100 uA into 3 kohm as in swing_bias
+xreplica_load vdd output_bias vss sky130_fd_pr__res_high_po w=1 l=8.06
+xreplica_tail output_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * output stage, gm/id 13 at 200 uA a side (tt), l 0.25, 750 ohm for 300 mV cml into one
 * clock buffer
-xout_p out_n gain_p out_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout_n out_p gain_n out_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout_p out_n coupled_p out_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout_n out_p coupled_n out_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xout_tail out_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout_load_p vdd out_p vss sky130_fd_pr__res_high_po w=2 l=3.385
 xout_load_n vdd out_n vss sky130_fd_pr__res_high_po w=2 l=3.385
