@@ -40,6 +40,10 @@ OUTPUT = {
     "out_pair": (20, 0.25, 5),
     "out_tail": (40, 0.5, 8),
     "out_load": (2, 3.385),
+    "couple": (12, 12),
+    "return": (0.5, 14.3),
+    "replica_load": (1, 8.06),
+    "replica_tail": (10, 0.5, 4),
 }
 
 # units from left to right: unit k and unit 15-k sit at mirrored places, and units 0 to 7
@@ -191,13 +195,17 @@ def resistor(width, length, top, bottom):
     return item
 
 
-def capacitor(width, length, top, bottom):
-    """mim capacitor, top plate through via3 to met4, bottom plate out on met3"""
+def capacitor(width, length, top, bottom, lead=None):
+    """mim capacitor, top plate through via3 to met4, bottom plate out on met3
+
+    with a lead side, both plates leave upwards: the bottom plate through a met3 tab on
+    that side and the top plate beside it
+    """
     item = Item(snap(width + 1.0), 0)
     item.capacitor = True
     x0, y0 = 0.5, 2.0
-    item.height = y0 + length + 1.0
-    item.rect("met3", x0 - 0.2, 0.6, x0 + width + 0.2, y0 + length + 0.2)
+    item.height = y0 + length + (1.6 if lead else 1.0)
+    item.rect("met3", x0 - 0.2, y0 - 0.2 if lead else 0.6, x0 + width + 0.2, y0 + length + 0.2)
     item.rect("capm", x0, y0, x0 + width, y0 + length)
     columns = spread(x0 + 0.4, x0 + width - 0.4, 0.2, 0.4)
     rows = spread(y0 + 0.4, y0 + length - 0.4, 0.2, 0.4)
@@ -205,8 +213,22 @@ def capacitor(width, length, top, bottom):
         for y in rows:
             item.rect("via3", x, y, x + 0.2, y + 0.2)
     item.rect("met4", columns[0] - 0.2, rows[0] - 0.2, columns[-1] + 0.4, rows[-1] + 0.4)
-    item.terminal(top, "up", "met4", columns[0] - 0.2, columns[-1] + 0.4, rows[-1] + 0.2)
-    item.terminal(bottom, "down", "met3", x0, x0 + width, 1.0)
+    if not lead:
+        item.terminal(top, "up", "met4", columns[0] - 0.2, columns[-1] + 0.4, rows[-1] + 0.2)
+        item.terminal(bottom, "down", "met3", x0, x0 + width, 1.0)
+        return item
+
+    # tab and top plate lead kept a third of the plate apart
+    tab = snap(width / 3)
+    if lead == "right":
+        tab0, tab1 = x0 + width - tab, x0 + width + 0.2
+        top0, top1 = columns[0] - 0.2, x0 + width / 3
+    else:
+        tab0, tab1 = x0 - 0.2, x0 + tab
+        top0, top1 = x0 + 2 * width / 3, columns[-1] + 0.4
+    item.rect("met3", tab0, y0 + length, tab1, y0 + length + 1.4)
+    item.terminal(top, "up", "met4", top0, top1, rows[-1] + 0.2)
+    item.terminal(bottom, "up", "met3", tab0 + 0.2, tab1 - 0.2, y0 + length + 1.0)
     return item
 
 
@@ -614,27 +636,40 @@ def buffer_items(suffix):
 
 
 def output_items():
-    stage = [mos("n", *OUTPUT["gain_pair"], "gain_n", "sum_p", "gain_tail", "vss"),
-             mos("n", *OUTPUT["out_pair"], "out_n", "gain_p", "out_tail", "vss"),
-             mos("n", *OUTPUT["out_pair"], "out_p", "gain_n", "out_tail", "vss"),
-             mos("n", *OUTPUT["gain_pair"], "gain_p", "sum_n", "gain_tail", "vss")]
+    # each side keeps its gain drain, coupling and output gate together, with the coupled
+    # lead facing the output pair
+    couple = lambda gain, coupled, lead: capacitor(*OUTPUT["couple"], gain, coupled, lead)
+    stage = [couple("gain_p", "coupled_p", "right"),
+             mos("n", *OUTPUT["out_pair"], "out_n", "coupled_p", "out_tail", "vss"),
+             mos("n", *OUTPUT["gain_pair"], "gain_p", "sum_n", "gain_tail", "vss"),
+             mos("n", *OUTPUT["gain_pair"], "gain_n", "sum_p", "gain_tail", "vss"),
+             mos("n", *OUTPUT["out_pair"], "out_p", "coupled_n", "out_tail", "vss"),
+             couple("gain_n", "coupled_n", "right")]
+
     # tails in halves, placed symmetrically about the axis
     half = lambda size, net: mos("n", size[0] / 2, size[1], size[2] // 2, net, "tail_bias", "vss", "vss")
-    tails = [half(OUTPUT["gain_tail"], "gain_tail"), half(OUTPUT["out_tail"], "out_tail"),
-             half(OUTPUT["out_tail"], "out_tail"), half(OUTPUT["gain_tail"], "gain_tail")]
+    tails = [half(OUTPUT["out_tail"], "out_tail"), half(OUTPUT["gain_tail"], "gain_tail"),
+             half(OUTPUT["gain_tail"], "gain_tail"), half(OUTPUT["out_tail"], "out_tail")]
 
-    # summing loads in two parallel halves each, interdigitated about the centre
+    # summing loads in two parallel halves each, interdigitated about the centre, with the
+    # return resistors next to the coupling leads
     width, length = OUTPUT["sum_load"]
     half = lambda net: resistor(width / 2, length, "vdd", net)
     loads = [resistor(*OUTPUT["gain_load"], "vss", "vss"),
-             resistor(*OUTPUT["gain_load"], "vdd", "gain_n"),
              resistor(*OUTPUT["out_load"], "vdd", "out_n"),
-             half("sum_p"), half("sum_n"), half("sum_n"), half("sum_p"),
-             resistor(*OUTPUT["out_load"], "vdd", "out_p"),
+             resistor(*OUTPUT["return"], "output_bias", "coupled_p"),
              resistor(*OUTPUT["gain_load"], "vdd", "gain_p"),
+             half("sum_p"), half("sum_n"), half("sum_n"), half("sum_p"),
+             resistor(*OUTPUT["gain_load"], "vdd", "gain_n"),
+             resistor(*OUTPUT["return"], "output_bias", "coupled_n"),
+             resistor(*OUTPUT["out_load"], "vdd", "out_p"),
              resistor(*OUTPUT["gain_load"], "vss", "vss")]
     capacitors = [capacitor(*OUTPUT["pole_sum"], "sum_p", "sum_n")] if OUTPUT["pole_sum"] else []
-    return stage, tails, loads, capacitors
+
+    # common-mode replica for the output gates
+    replica = [resistor(*OUTPUT["replica_load"], "output_bias", "vdd"),
+               mos("n", *OUTPUT["replica_tail"], "output_bias", "tail_bias", "vss", "vss")]
+    return stage, tails, loads, capacitors, replica
 
 
 def neutralisation(gate):
@@ -675,7 +710,7 @@ def interpolator(least_pitch):
     pitch = max([least_pitch] + [sum(i.width for i in group) + 0.45 * len(group) + 0.6
                                 for items in columns for group in items if group])
 
-    stage, stage_tails, loads, pole_sum = output_items()
+    stage, stage_tails, loads, pole_sum, replica = output_items()
     buffer_i, buffer_q = buffer_items("i"), buffer_items("q")
     gaps = {"res": 1.0, "cap": 1.0}
     buffer_width = max(sum(i.width for i in group) + gaps.get(name, 0.3) * (len(group) - 1)
@@ -714,9 +749,12 @@ def interpolator(least_pitch):
             x -= item.width
             rows[name].place(item, x, mirror=True)
             x -= gaps.get(name, 0.3)
-    centred(rows["stage"], stage[:2] + pole_sum + stage[2:], centre, 1.0)
+    centred(rows["stage"], stage[:3] + pole_sum + stage[3:], centre, 1.0)
     centred(rows["stage_tail"], stage_tails, centre)
     centred(rows["res"], loads, centre, 1.0)
+    reach = (sum(item.width for item in loads) + 1.0 * (len(loads) - 1)) / 2
+    rows["res"].place(replica[0], centre - reach - 1.0 - replica[0].width)
+    rows["res"].place(replica[1], centre + reach + 1.0)
 
     # wells and their contacts
     rows["pfet"].wells = [(guard[0] + 0.8, guard[1] - 0.8)]
@@ -743,7 +781,8 @@ def interpolator(least_pitch):
     twists = {below_i: [("i_p", "i_n")], summing: [("sum_p", "sum_n")], above_q: [("q_n", "q_p")]}
     edge = buffer_i_start + buffer_width
     spines = {"i_p": edge - 0.8, "i_n": edge + 0.8, "sum_p": centre - 2.8}
-    mirror = {"sum_n": "sum_p", "gain_p": "gain_n", "out_p": "out_n", "q_p": "i_p", "q_n": "i_n",
+    mirror = {"sum_n": "sum_p", "gain_n": "gain_p", "out_p": "out_n", "coupled_n": "coupled_p",
+              "q_p": "i_p", "q_n": "i_n",
               "clock_90": "clock_0", "clock_270": "clock_180", "sign_q": "sign_i"}
     for net in ("sign_b", "in_p", "in_n", "gate_p", "gate_n", "source_p", "source_n"):
         mirror[f"buffer_q_{net}"] = f"buffer_i_{net}"
