@@ -394,26 +394,36 @@ def build(rows, plan, name="interpolator"):
         for number, net in enumerate(below):
             pin(number, net)
         held = {net: reach.pop(net) for net in above if net in reach}
-        order = sorted((min(xs) - 0.25, max(max(xs) + 0.25, min(xs) + 0.6), net) for net, xs in reach.items())
-        ends = [float("inf")] * len(below)
+        extent = lambda xs: (min(xs) - 0.25, max(max(xs) + 0.25, min(xs) + 0.6))
+        lanes = [[(float("-inf"), float("inf"))] for _ in below]
+
+        # mirrored pairs that share a lane hold only their own stretch of it
+        for group in plan["lanes"].get(channel, []):
+            lanes.append([])
+            for net in group:
+                if net in reach:
+                    start, end = extent(reach.pop(net))
+                    assigned[net] = (len(lanes) - 1, start, end)
+                    lanes[-1].append((start, end))
+        order = sorted((*extent(xs), net) for net, xs in reach.items())
         for start, end, net in order:
-            for number, last in enumerate(ends):
-                if start > last + 0.4:
-                    ends[number] = end
+            for number, taken in enumerate(lanes):
+                if all(start > last + 0.4 or end < first - 0.4 for first, last in taken):
+                    taken.append((start, end))
                     break
             else:
-                number = len(ends)
-                ends.append(end)
+                number = len(lanes)
+                lanes.append([(start, end)])
             assigned[net] = (number, start, end)
         reach.update(held)
         for offset, net in enumerate(above):
-            pin(len(ends) + offset, net)
+            pin(len(lanes) + offset, net)
         tracks.append(assigned)
-        counts.append(max([len(ends) + len(above)] + [t[0] + 1 for t in assigned.values()]))
+        counts.append(max([len(lanes) + len(above)] + [t[0] + 1 for t in assigned.values()]))
 
         # a pair swaps tracks at the axis through the gap track between them, so that both
         # see the same stubs and neighbours
-        stack = below + [None] * (len(ends) - len(below)) + above
+        stack = below + [None] * (len(lanes) - len(below)) + above
         for a, b in plan["twists"].get(channel, []):
             ia, ib = stack.index(a), stack.index(b)
             middle = (ia + ib) // 2
@@ -779,6 +789,11 @@ def interpolator(least_pitch):
               above_q: ["q_n", "gap_q", "gap_q_2", "q_p", "shield_q"]}
     tracks_above = {below_i: ["shield_i", "i_p", "gap_i", "gap_i_2", "i_n"]}
     twists = {below_i: [("i_p", "i_n")], summing: [("sum_p", "sum_n")], above_q: [("q_n", "q_p")]}
+
+    # the coupled, gain and output pairs each share one lane above the stage row, coupled
+    # lowest and never beside the opposite output, so that both sides see the same wiring
+    lanes = {ordered.index(rows["res"]): [("coupled_p", "coupled_n"), ("gain_p", "gain_n"),
+                                          ("out_n", "out_p")]}
     edge = buffer_i_start + buffer_width
     spines = {"i_p": edge - 0.8, "i_n": edge + 0.8, "sum_p": centre - 2.8}
     mirror = {"sum_n": "sum_p", "gain_n": "gain_p", "out_p": "out_n", "coupled_n": "coupled_p",
@@ -800,7 +815,7 @@ def interpolator(least_pitch):
     wide = {"i_p", "i_n", "q_p", "q_n", "sum_p", "sum_n", "gain_p", "gain_n", "out_p", "out_n"}
     wide |= {net for net in mirror if net.startswith("buffer")} | set(mirror.values())
     plan = {"guard": guard, "ports": ports, "tracks": tracks, "tracks_above": tracks_above,
-            "twists": twists, "spines": spines,
+            "twists": twists, "spines": spines, "lanes": lanes,
             "mirror": mirror, "wide": wide,
             "axis": centre, "shield": (guard[0], guard[1])}
 
