@@ -647,7 +647,9 @@ def buffer_items(suffix):
 
 def output_items():
     # each side keeps its gain drain, coupling and output gate together, with the coupled
-    # lead facing the output pair
+    # lead facing the output pair. The top plate takes the gain node only because the
+    # schematic lists it first and netgen keeps mim pins in order, so the met3 plate's extra
+    # 2 fF to substrate sits on the coupled node.
     couple = lambda gain, coupled, lead: capacitor(*OUTPUT["couple"], gain, coupled, lead)
     stage = [couple("gain_p", "coupled_p", "right"),
              mos("n", *OUTPUT["out_pair"], "out_n", "coupled_p", "out_tail", "vss"),
