@@ -4,6 +4,12 @@ interpolator phase over the 64 codes
 
 .param period = {1/1.4e9}
 .param edge = 125p
+* a deselected pair's common source floats and recharges only through the pair's subthreshold
+* current, far slower than any hold, so the phases carry the history of the codes before them
+.param hold = {4*period}
+.param preamble = {4*period}
+.param register_edge = 30p
+.func start(code) {preamble + code*hold}
 
 vsupply vdd 0 {vdd}
 
@@ -15,35 +21,51 @@ rreference reference_source swing_reference 10k
 xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * quadrature clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%
-* clock_180 and clock_270 start high, so the operating point sits at the clocks' common mode
-vclock_0 source_0 0 pulse({vdd-0.3} {vdd} 100p {edge} {edge} {period/2-edge} {period})
-vclock_90 source_90 0 pulse({vdd-0.3} {vdd} {100p+period/4} {edge} {edge} {period/2-edge} {period})
-vclock_180 source_180 0 pulse({vdd} {vdd-0.3} 100p {edge} {edge} {period/2-edge} {period})
-vclock_270 source_270 0 pulse({vdd} {vdd-0.3} {100p+period/4} {edge} {edge} {period/2-edge} {period})
+* each pulse sits on a pwl that holds the clock at its common mode for the operating point
+* and falls away during the first edge, so the clocks start balanced and then swing in full
+vclock_0 source_0 balance_0 pulse({vdd-0.3} {vdd} 100p {edge} {edge} {period/2-edge} {period})
+vclock_90 source_90 balance_90 pulse({vdd-0.3} {vdd} {100p+period/4} {edge} {edge} {period/2-edge} {period})
+vclock_180 source_180 balance_180 pulse({vdd} {vdd-0.3} 100p {edge} {edge} {period/2-edge} {period})
+vclock_270 source_270 balance_270 pulse({vdd} {vdd-0.3} {100p+period/4} {edge} {edge} {period/2-edge} {period})
+vbalance_0 balance_0 0 pwl(0 0.15 100p 0.15 {100p+edge} 0)
+vbalance_90 balance_90 0 pwl(0 0.15 {100p+period/4} 0.15 {100p+period/4+edge} 0)
+vbalance_180 balance_180 0 pwl(0 -0.15 100p -0.15 {100p+edge} 0)
+vbalance_270 balance_270 0 pwl(0 -0.15 {100p+period/4} -0.15 {100p+period/4+edge} 0)
 rclock_0 source_0 clock_0 200
 rclock_90 source_90 clock_90 200
 rclock_180 source_180 clock_180 200
 rclock_270 source_270 clock_270 200
 
-* register outputs, set by the loop below
-vsign_i sign_i 0 0
-vsign_q sign_q 0 0
-vunit_0 unit_0 0 0
-vunit_1 unit_1 0 0
-vunit_2 unit_2 0 0
-vunit_3 unit_3 0 0
-vunit_4 unit_4 0 0
-vunit_5 unit_5 0 0
-vunit_6 unit_6 0 0
-vunit_7 unit_7 0 0
-vunit_8 unit_8 0 0
-vunit_9 unit_9 0 0
-vunit_10 unit_10 0 0
-vunit_11 unit_11 0 0
-vunit_12 unit_12 0 0
-vunit_13 unit_13 0 0
-vunit_14 unit_14 0 0
-vunit_15 unit_15 0 0
+* register outputs, code 32 for the preamble and then codes 0 to 63, each for one hold
+* sign_i is high in quadrants 1 and 2, sign_q in quadrants 2 and 3
+vsign_i sign_i 0 pwl(0 {vdd} {start(0)} {vdd} {start(0)+register_edge} 0
++ {start(16)} 0 {start(16)+register_edge} {vdd} {start(48)} {vdd} {start(48)+register_edge} 0)
+vsign_q sign_q 0 pwl(0 {vdd} {start(0)} {vdd} {start(0)+register_edge} 0
++ {start(32)} 0 {start(32)+register_edge} {vdd})
+
+* unit k is on the q side below nq, so high over codes k+1..31-k and 33+k..63-k
+.subckt register_unit unit k=0
+vunit unit 0 pwl(0 0 {start(k+1)} 0 {start(k+1)+register_edge} {vdd}
++ {start(32-k)} {vdd} {start(32-k)+register_edge} 0
++ {start(33+k)} 0 {start(33+k)+register_edge} {vdd}
++ {start(64-k)} {vdd} {start(64-k)+register_edge} 0)
+.ends
+xunit_0 unit_0 register_unit k=0
+xunit_1 unit_1 register_unit k=1
+xunit_2 unit_2 register_unit k=2
+xunit_3 unit_3 register_unit k=3
+xunit_4 unit_4 register_unit k=4
+xunit_5 unit_5 register_unit k=5
+xunit_6 unit_6 register_unit k=6
+xunit_7 unit_7 register_unit k=7
+xunit_8 unit_8 register_unit k=8
+xunit_9 unit_9 register_unit k=9
+xunit_10 unit_10 register_unit k=10
+xunit_11 unit_11 register_unit k=11
+xunit_12 unit_12 register_unit k=12
+xunit_13 unit_13 register_unit k=13
+xunit_14 unit_14 register_unit k=14
+xunit_15 unit_15 register_unit k=15
 
 xdut clock_0 clock_90 clock_180 clock_270 sign_i sign_q
 + unit_0 unit_1 unit_2 unit_3 unit_4 unit_5 unit_6 unit_7
@@ -53,74 +75,77 @@ xdut clock_0 clock_90 clock_180 clock_270 sign_i sign_q
 * phase detector clock buffer as the load
 xload out_p out_n load_p load_n tail_bias vdd 0 cml_buffer
 
+.csparam hold = {hold}
+.csparam preamble = {preamble}
+
 .control
 set num_threads=1
 option noinit
 option klu
-save source_0 source_180 out_p out_n load_p load_n xdut.sum_p xdut.sum_n
+save source_0 source_180 out_p out_n load_p load_n
 let supply = @vsupply[dc]
 let period = 1/1.4e9
-let stop = 4.2n
+let stop = preamble + 64*hold
+tran 5p $&stop 0 10p
+let clock = v(source_0) - v(source_180)
+let output = v(out_p) - v(out_n)
+let load = v(load_p) - v(load_n)
 echo "# code phase_deg load_rise_s load_fall_s" > interpolator_sweep.txt
 
-* decode as the controller does: units below nq on the q side, signs by quadrant
+* measure lines go to a file so that only figures reach the log
 let code = 0
 dowhile code lt 64
-  let quadrant = floor(code/16)
-  let step = code - 16*quadrant
-  let odd = quadrant - 2*floor(quadrant/2)
-  let nq = step + odd*(16 - 2*step)
-  let level = supply*((quadrant eq 1) + (quadrant eq 2))
-  alter vsign_i dc = $&level
-  let level = supply*(quadrant gt 1)
-  alter vsign_q dc = $&level
-  let unit = 0
-  dowhile unit lt 16
-    let level = supply*(unit lt nq)
-    alter vunit_$&unit dc = $&level
-    let unit = unit + 1
-  end
+  let begin = preamble + code*hold
+  let end = begin + hold
 
-* phase of the first rising crossing after 3.45 ns against the clock crossing before it;
-* measure lines go to a file so that only figures reach the log
-* the start from the operating point settles slowly at ss_hot: a crossing taken after 2.05 ns
-* was still up to 4 degrees off, one after 3.45 ns is within 0.1, so the run is 4.2 ns long
-  tran 5p $&stop 0 10p
-  let clock = v(source_0) - v(source_180)
-  let output = v(out_p) - v(out_n)
+* phase of the rising crossing in the last period of the hold against the clock crossing before it,
+* and the load's crossings over that period and 20 ps more; the search starts the 20 ps early
+* because meas skips a crossing whose first point is before td, and td is written with six digits
+  let window = end - period - 20p
   let crossing = -1
   let reference = -1
-  meas tran crossing when output=0 rise=1 td=3.45n >> measures.log
-  let start = crossing - period - 20p
-  meas tran reference when clock=0 rise=1 td=$&start >> measures.log
+  meas tran crossing when output=0 rise=1 td=$&window >> measures.log
+  let search = crossing - period - 20p
+  meas tran reference when clock=0 rise=1 td=$&search >> measures.log
   let phase = 360*(crossing - reference)/period
   let phase = phase - 360*floor(phase/360)
-  if (crossing lt 0) | (reference lt 0)
+  if (crossing lt 0) | (crossing gt end) | (reference lt 0)
     let phase = -999
   end
 
-* crossings of the load over the last period and 20 ps more, for its duty cycle
-  let load = v(load_p) - v(load_n)
-  let window = stop - period - 20p
+* load crossings from the start of the hold; one after the hold belongs to the next code
   let load_rise = -1
   let load_fall = -1
   meas tran load_rise when load=0 rise=1 td=$&window >> measures.log
   meas tran load_fall when load=0 fall=1 td=$&window >> measures.log
+  if (load_rise gt 0) & (load_rise lt end)
+    let load_rise = load_rise - begin
+  else
+    let load_rise = -1
+  end
+  if (load_fall gt 0) & (load_fall lt end)
+    let load_fall = load_fall - begin
+  else
+    let load_fall = -1
+  end
   echo "$&code $&phase $&load_rise $&load_fall" >> interpolator_sweep.txt
-  destroy $curplot
   let code = code + 1
 end
+destroy $curplot
 
-* third harmonic at the summing node, mid-quadrant (code 8)
+* third harmonic at the summing node, mid-quadrant (code 8); from balanced clocks the first
+* edges are half size, and the harmonic is within 0.01% of its final value only after 4.5 ns
+save xdut.sum_p xdut.sum_n
+alter @vsign_i[pwl] = [ 0 0 1 0 ]
+alter @vsign_q[pwl] = [ 0 0 1 0 ]
 let unit = 0
 dowhile unit lt 16
   let level = supply*(unit lt 8)
-  alter vunit_$&unit dc = $&level
+  set device = "v.xunit_$&unit"
+  alter @{$device}.vunit[pwl] = [ 0 $&level 1 $&level ]
   let unit = unit + 1
 end
-alter vsign_i dc = 0
-alter vsign_q dc = 0
-tran 5p 3n 0 10p
+tran 5p 6n 0 10p
 let summing = v(xdut.sum_p) - v(xdut.sum_n)
 fourier 1.4e9 summing >> measures.log
 let third_harmonic_pct = 100*fourier11[1][3]/fourier11[1][1]

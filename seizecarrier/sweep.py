@@ -9,6 +9,8 @@ from pathlib import Path
 CODES = 64
 IDEAL_STEP_DEG = 360.0 / CODES
 PERIOD_S = 1 / 1.4e9
+# the deck holds each code for at most one period of the controller's 175 MHz clock
+LONGEST_HOLD_S = 1 / 175e6
 SWEEP_FILE = "interpolator_sweep.txt"
 HARMONIC = "third_harmonic_pct"
 
@@ -52,10 +54,10 @@ def parse_sweep(path: Path):
         # the deck writes phases in [0, 360); anything else is a failed measurement
         if not 0.0 <= phase < 360.0:
             raise SweepError(f"{path}:{number}: phase {phase} of code {code} outside 0..360")
-        # a crossing is a time within the few nanoseconds of a run, or -1 where the load
-        # did not cross
+        # a crossing is a time from the start of the code's hold, or -1 where the load did
+        # not cross before the next code
         for value in (rise, fall):
-            if value != -1 and not 0.0 < value < 1e-8:
+            if value != -1 and not 0.0 < value < LONGEST_HOLD_S:
                 raise SweepError(f"{path}:{number}: crossing {value} of code {code} is no time")
         phases[code] = phase
         crossings[code] = (rise, fall)

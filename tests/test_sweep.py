@@ -175,6 +175,15 @@ def test_script_prints_duty(tmp_path):
     assert parse(result.stdout)["load_duty_error_deg"] == pytest.approx(72.0, abs=1e-3)
 
 
+def test_crossings_late_in_the_longest_hold(tmp_path):
+    # eight carrier periods is the longest hold, so its last crossings come just before 5.714 ns
+    crossings = [(5.55e-9, 5.55e-9 + 0.45 * PERIOD - PERIOD)] * 64
+    write(tmp_path, [5.625 * code for code in range(64)], crossings=crossings)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["load_duty_error_deg"] == pytest.approx(18.0, abs=1e-3)
+
+
 def test_script_prints_figures_and_harmonic(tmp_path):
     write(tmp_path, [5.625 * code + 17.0 for code in range(64)], harmonic=3.25)
     result = run(tmp_path)
