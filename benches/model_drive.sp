@@ -15,10 +15,20 @@ rreference reference_source swing_reference 10k
 xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * quadrature clocks as in the sweep, 300 mV trapezoids from 200 ohm
-vclock_0 source_0 0 pulse({vdd-0.3} {vdd} 100p {edge} {edge} {period/2-edge} {period})
-vclock_90 source_90 0 pulse({vdd-0.3} {vdd} {100p+period/4} {edge} {edge} {period/2-edge} {period})
-vclock_180 source_180 0 pulse({vdd} {vdd-0.3} 100p {edge} {edge} {period/2-edge} {period})
-vclock_270 source_270 0 pulse({vdd} {vdd-0.3} {100p+period/4} {edge} {edge} {period/2-edge} {period})
+* each pair is held at its common mode until the middle of its first high phase, so that the
+* output coupling starts empty and takes no charge from the first cycles
+.param delay = 100p
+.param release = {delay + period/4 + edge/4}
+vclock_0 source_0 hold_0 pulse({vdd-0.3} {vdd} {delay} {edge} {edge} {period/2-edge} {period})
+vclock_90 source_90 hold_90 pulse({vdd-0.3} {vdd} {delay+period/4} {edge} {edge} {period/2-edge} {period})
+vclock_180 source_180 hold_180 pulse({vdd} {vdd-0.3} {delay} {edge} {edge} {period/2-edge} {period})
+vclock_270 source_270 hold_270 pulse({vdd} {vdd-0.3} {delay+period/4} {edge} {edge} {period/2-edge} {period})
+vhold_0 hold_0 0 pwl(0 0.15 {delay} 0.15 {delay+edge} -0.15 {release} -0.15 {release+edge/2} 0)
+vhold_90 hold_90 0 pwl(0 0.15 {delay+period/4} 0.15 {delay+period/4+edge} -0.15 {release+period/4} -0.15
++ {release+period/4+edge/2} 0)
+vhold_180 hold_180 0 pwl(0 -0.15 {delay} -0.15 {delay+edge} 0.15 {release} 0.15 {release+edge/2} 0)
+vhold_270 hold_270 0 pwl(0 -0.15 {delay+period/4} -0.15 {delay+period/4+edge} 0.15 {release+period/4} 0.15
++ {release+period/4+edge/2} 0)
 rclock_0 source_0 clock_0 200
 rclock_90 source_90 clock_90 200
 rclock_180 source_180 clock_180 200

@@ -18,6 +18,11 @@ xswitch_i source_i select_b tail vss sky130_fd_pr__nfet_01v8 w={1.5*weight} l=0.
 xswitch_q source_q select tail vss sky130_fd_pr__nfet_01v8 w={1.5*weight} l=0.15
 + ad={0.29*1.5*weight} as={0.29*1.5*weight} pd={2*1.5*weight+0.58} ps={2*1.5*weight+0.58}
 
+* the deselected pair's common source is parked at vdd. Left floating it recharged only
+* through the pair's subthreshold current, so each code's phase carried the codes before it.
+xpark_i source_i select_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_q source_q select vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * core pairs, gm/id 9 at 16 uA a side (tt), 1.44 um per unit weight at l 0.5
 * the kit's vth mismatch grows much faster than 1/sqrt(wl) at short and narrow gates, so these
 * pairs have 8.7 times the gate area of l 0.15 pairs and about a seventh of their offset.
@@ -133,13 +138,13 @@ xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.
 xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=8.005
 xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=8.005
 
-* coupling to the output stage, 3.3 ns with the output pair's gates
+* coupling to the output stage, 2 ns with the output pair's gates
 * every offset up to the gain stage walks with code or sits on a small swing, so the gain
 * stage is coupled to the output stage and the output gates are biased from a replica.
-xcouple_p gain_p coupled_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcouple_n gain_n coupled_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=14.3
-xreturn_n coupled_n output_bias vss sky130_fd_pr__res_high_po w=0.5 l=14.3
+xcouple_p coupled_p gain_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcouple_n coupled_n gain_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=8.17
+xreturn_n coupled_n output_bias vss sky130_fd_pr__res_high_po w=0.5 l=8.17
 
 * replica of the gain stage's common mode, 100 uA into 3 kohm as in swing_bias
 xreplica_load vdd output_bias vss sky130_fd_pr__res_high_po w=1 l=8.06

@@ -41,7 +41,7 @@ OUTPUT = {
     "out_tail": (40, 0.5, 8),
     "out_load": (2, 3.385),
     "couple": (12, 12),
-    "return": (0.5, 14.3),
+    "return": (0.5, 8.17),
     "replica_load": (1, 8.06),
     "replica_tail": (10, 0.5, 4),
 }
@@ -646,17 +646,15 @@ def buffer_items(suffix):
 
 
 def output_items():
-    # each side keeps its gain drain, coupling and output gate together, with the coupled
-    # lead facing the output pair. The top plate takes the gain node only because the
-    # schematic lists it first and netgen keeps mim pins in order, so the met3 plate's extra
-    # 2 fF to substrate sits on the coupled node.
-    couple = lambda gain, coupled, lead: capacitor(*OUTPUT["couple"], gain, coupled, lead)
-    stage = [couple("gain_p", "coupled_p", "right"),
+    # each side keeps its gain drain, coupling and output gate together. The met3 bottom
+    # plate, with about 2 fF more to substrate, takes the low-impedance gain node.
+    couple = lambda gain, coupled, lead: capacitor(*OUTPUT["couple"], coupled, gain, lead)
+    stage = [couple("gain_p", "coupled_p", "left"),
              mos("n", *OUTPUT["out_pair"], "out_n", "coupled_p", "out_tail", "vss"),
              mos("n", *OUTPUT["gain_pair"], "gain_p", "sum_n", "gain_tail", "vss"),
              mos("n", *OUTPUT["gain_pair"], "gain_n", "sum_p", "gain_tail", "vss"),
              mos("n", *OUTPUT["out_pair"], "out_p", "coupled_n", "out_tail", "vss"),
-             couple("gain_n", "coupled_n", "right")]
+             couple("gain_n", "coupled_n", "left")]
 
     # tails in halves, placed symmetrically about the axis
     half = lambda size, net: mos("n", size[0] / 2, size[1], size[2] // 2, net, "tail_bias", "vss", "vss")

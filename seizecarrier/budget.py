@@ -53,6 +53,30 @@ def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
     return abs(skews[name]) * 1e-12 * model.CARRIER_HZ * 360.0, name
 
 
+def sweep_runs(runs: Path, corner: str) -> dict:
+    """Phases and load crossings of the corner's interpolator sweeps, without and with mismatch."""
+    folders = sorted(path for path in (runs / "interpolator_sweep").glob(f"{corner}*")
+                     if path.name == corner or path.name.startswith(f"{corner}_sample_"))
+    if not folders:
+        raise BudgetError(f"{runs / 'interpolator_sweep'}: no sweep at {corner}")
+    result = {}
+    for folder in folders:
+        phases, crossings, _ = sweep.parse_sweep(folder / sweep.SWEEP_FILE)
+        result[folder.name] = (phases, crossings)
+    return result
+
+
+def worst_sweep(runs: Path, corner: str) -> dict:
+    """Largest INL, largest step and worst-code duty-cycle error over the corner's sweeps, each
+    with the run that gave it."""
+    figures = {name: sweep.figures(*pair) for name, pair in sweep_runs(runs, corner).items()}
+    worst = {}
+    for key in ("inl_deg", "max_step_deg", "load_duty_error_deg"):
+        name = max(figures, key=lambda run: figures[run][key])
+        worst[key] = (figures[name][key], f"interpolator_sweep/{name}")
+    return worst
+
+
 def timing_quantization() -> tuple[float, float]:
     """Largest distance of the chosen sample from its bit's centre, and least distance from a
     bit edge, in seconds, for the 4/9 carrier-to-bit ratio."""
@@ -62,10 +86,10 @@ def timing_quantization() -> tuple[float, float]:
 
 def corner_budget(runs: Path, corner: str) -> list[Item]:
     record = read_json(runs / "model" / corner / "model.json")
-    measured = record["sweep_phases"]
-    if len(measured) != model.CODES:
-        raise BudgetError(f"model.json at {corner}: {len(measured)} sweep phases")
-    largest_step = max(sweep.steps(measured))
+    worst = worst_sweep(runs, corner)
+    inl, inl_run = worst["inl_deg"]
+    largest_step, step_run = worst["max_step_deg"]
+    duty, duty_run = worst["load_duty_error_deg"]
     excursion_codes = math.ceil(record["limit_cycle_span_codes"] / 2)
     skew, skew_run = worst_skew_deg(runs, corner)
     centre, edge = timing_quantization()
@@ -73,15 +97,18 @@ def corner_budget(runs: Path, corner: str) -> list[Item]:
     quantization = 0.0 if edge > model.FLIP_S / 2 else 90.0
     model_run = f"model/{corner}"
     return [
-        Item("INL", max(abs(value) for value in sweep.inl(measured)), f"{model_run}, extracted sweep"),
-        Item("step, half the largest", largest_step / 2, f"{model_run}, extracted sweep"),
+        Item("INL", inl, f"{inl_run}, extracted"),
+        Item("step, half the largest", largest_step / 2, f"{step_run}, extracted"),
         Item(f"limit cycle, {excursion_codes} codes at the largest step", excursion_codes * largest_step,
-             f"{model_run}, model loop and extracted sweep"),
+             f"{model_run} loop, {step_run}"),
         Item(f"timing quantization ({centre * 1e12:.0f} ps from the centre, {edge * 1e12:.0f} ps from an edge)",
              quantization, "4/9 ratio, model timing"),
         Item(f"limiter noise, {NOISE_SIGMAS:.0f} sigma (estimate from .noise)", NOISE_SIGMAS * record["jitter_deg"],
              f"{model_run}, model_noise"),
-        Item("duty-cycle error, 3 sigma", record["duty_three_sigma_deg"], f"{model_run}, 10 mismatch runs"),
+        Item("limiter duty-cycle error, 3 sigma", record["duty_three_sigma_deg"], f"{model_run}, 10 mismatch runs"),
+        # the edge clock's error parts the two lock points and the data clock's moves the sample,
+        # each by half its duty-cycle error
+        Item("interpolator duty-cycle error, half the worst code of each clock", duty, f"{duty_run}, extracted"),
         Item("edge-to-data clock skew", skew, f"demod/{skew_run}"),
     ]
 
