@@ -14,6 +14,7 @@ CORE_WIDTHS = [2.065, 1.755, 1.54, 1.385, 1.275, 1.205, 1.155, 1.135,
 UNIT = {
     "select_p": (0.84, 0.15, 1),
     "select_n": (0.42, 0.15, 1),
+    "park": (0.42, 0.15, 1),
     "tail_length": 0.5,
     "switch_per_weight": 1.5,
     "core_length": 0.5,
@@ -599,6 +600,11 @@ def unit_items(weight, tail_width, core, select, nets):
     select_p = mos("p", w, l, f, select_b, select, vdd, vdd)
     w, l, f = UNIT["select_n"]
     select_n = mos("n", w, l, f, select_b, select, vss, vss)
+
+    # park pfets share the inverter's well row, one on each side of it, so that both common
+    # sources take the same route up to the switch row
+    parks = [mos("p", *UNIT["park"], source_i, select_b, vdd, vdd),
+             mos("p", *UNIT["park"], source_q, select, vdd, vdd)]
     tail_device = mos("n", tail_width, UNIT["tail_length"], 1, tail, tail_bias, vss, vss, margin=0.6)
     switch = UNIT["switch_per_weight"] * weight
     switches = [mos("n", switch, 0.15, 1, source_i, select_b, tail, vss),
@@ -611,7 +617,7 @@ def unit_items(weight, tail_width, core, select, nets):
                mos("n", core, length, 1, source_i, i_n, sum_p, vss)]
     cores_q = [mos("n", core, length, 1, source_q, q_p, sum_n, vss),
                mos("n", core, length, 1, source_q, q_n, sum_p, vss)]
-    return [[select_p], [select_n], [tail_device], switches, cores_i, cores_q]
+    return [[parks[0], select_p, parks[1]], [select_n], [tail_device], switches, cores_i, cores_q]
 
 
 def buffer_items(suffix):
@@ -694,9 +700,10 @@ def dummy_unit():
     nets["vdd"] = "vdd"
     items = unit_items(WEIGHTS[7], TAIL_WIDTHS[7], CORE_WIDTHS[7], "vss", nets)
 
-    # the dummy pfet needs every terminal on vdd to count as shorted, and the upside-down core
+    # the dummy pfets need every terminal on vdd to count as shorted, and the upside-down core
     # row has no tap under its sources, so its dummies tie up to the gate side
-    items[0] = [mos("p", *UNIT["select_p"], "vdd", "vdd", "vdd", "vdd")]
+    shorted = lambda size: mos("p", *size, "vdd", "vdd", "vdd", "vdd")
+    items[0] = [shorted(UNIT["park"]), shorted(UNIT["select_p"]), shorted(UNIT["park"])]
     items[4] = [mos("n", CORE_WIDTHS[7], UNIT["core_length"], 1, "vss", "vss", "vss", None, True)] * 2
     return items
 
