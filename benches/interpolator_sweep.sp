@@ -4,10 +4,11 @@ interpolator phase over the 64 codes
 
 .param period = {1/1.4e9}
 .param edge = 125p
-* a deselected pair's common source floats and recharges only through the pair's subthreshold
-* current, far slower than any hold, so the phases carry the history of the codes before them
+* each code is held for half a controller period, so the output coupling is judged at twice
+* the rate at which the loop steps the code
 .param hold = {4*period}
 .param preamble = {4*period}
+.param jump = 60p
 .param register_edge = 30p
 .func start(code) {preamble + code*hold}
 
@@ -21,31 +22,36 @@ rreference reference_source swing_reference 10k
 xbias bias_current swing_reference tail_bias bias_n bias_p vdd 0 swing_bias
 
 * quadrature clocks, 300 mV trapezoids from 200 ohm, 125 ps ramps for 100 ps 10-90%
-* each pulse sits on a pwl that holds the clock at its common mode for the operating point
-* and falls away during the first edge, so the clocks start balanced and then swing in full
-vclock_0 source_0 balance_0 pulse({vdd-0.3} {vdd} 100p {edge} {edge} {period/2-edge} {period})
-vclock_90 source_90 balance_90 pulse({vdd-0.3} {vdd} {100p+period/4} {edge} {edge} {period/2-edge} {period})
-vclock_180 source_180 balance_180 pulse({vdd} {vdd-0.3} 100p {edge} {edge} {period/2-edge} {period})
-vclock_270 source_270 balance_270 pulse({vdd} {vdd-0.3} {100p+period/4} {edge} {edge} {period/2-edge} {period})
-vbalance_0 balance_0 0 pwl(0 0.15 100p 0.15 {100p+edge} 0)
-vbalance_90 balance_90 0 pwl(0 0.15 {100p+period/4} 0.15 {100p+period/4+edge} 0)
-vbalance_180 balance_180 0 pwl(0 -0.15 100p -0.15 {100p+edge} 0)
-vbalance_270 balance_270 0 pwl(0 -0.15 {100p+period/4} -0.15 {100p+period/4+edge} 0)
+* each pair is held at its common mode until the middle of its first high phase, so that the
+* output coupling starts empty and takes no charge from the first cycles
+.param delay = 100p
+.param release = {delay + period/4 + edge/4}
+vclock_0 source_0 hold_0 pulse({vdd-0.3} {vdd} {delay} {edge} {edge} {period/2-edge} {period})
+vclock_90 source_90 hold_90 pulse({vdd-0.3} {vdd} {delay+period/4} {edge} {edge} {period/2-edge} {period})
+vclock_180 source_180 hold_180 pulse({vdd} {vdd-0.3} {delay} {edge} {edge} {period/2-edge} {period})
+vclock_270 source_270 hold_270 pulse({vdd} {vdd-0.3} {delay+period/4} {edge} {edge} {period/2-edge} {period})
+vhold_0 hold_0 0 pwl(0 0.15 {delay} 0.15 {delay+edge} -0.15 {release} -0.15 {release+edge/2} 0)
+vhold_90 hold_90 0 pwl(0 0.15 {delay+period/4} 0.15 {delay+period/4+edge} -0.15 {release+period/4} -0.15
++ {release+period/4+edge/2} 0)
+vhold_180 hold_180 0 pwl(0 -0.15 {delay} -0.15 {delay+edge} 0.15 {release} 0.15 {release+edge/2} 0)
+vhold_270 hold_270 0 pwl(0 -0.15 {delay+period/4} -0.15 {delay+period/4+edge} 0.15 {release+period/4} 0.15
++ {release+period/4+edge/2} 0)
 rclock_0 source_0 clock_0 200
 rclock_90 source_90 clock_90 200
 rclock_180 source_180 clock_180 200
 rclock_270 source_270 clock_270 200
 
-* register outputs, code 32 for the preamble and then codes 0 to 63, each for one hold
+* register outputs, code 16 for the operating point, code 0 before the clocks start, then
+* codes 0 to 63, each for one hold. Every unit and both pairs' parking move at the first step.
 * sign_i is high in quadrants 1 and 2, sign_q in quadrants 2 and 3
-vsign_i sign_i 0 pwl(0 {vdd} {start(0)} {vdd} {start(0)+register_edge} 0
+vsign_i sign_i 0 pwl(0 {vdd} {jump} {vdd} {jump+register_edge} 0
 + {start(16)} 0 {start(16)+register_edge} {vdd} {start(48)} {vdd} {start(48)+register_edge} 0)
-vsign_q sign_q 0 pwl(0 {vdd} {start(0)} {vdd} {start(0)+register_edge} 0
-+ {start(32)} 0 {start(32)+register_edge} {vdd})
+vsign_q sign_q 0 pwl(0 0 {start(32)} 0 {start(32)+register_edge} {vdd})
 
 * unit k is on the q side below nq, so high over codes k+1..31-k and 33+k..63-k
 .subckt register_unit unit k=0
-vunit unit 0 pwl(0 0 {start(k+1)} 0 {start(k+1)+register_edge} {vdd}
+vunit unit 0 pwl(0 {vdd} {jump} {vdd} {jump+register_edge} 0
++ {start(k+1)} 0 {start(k+1)+register_edge} {vdd}
 + {start(32-k)} {vdd} {start(32-k)+register_edge} 0
 + {start(33+k)} 0 {start(33+k)+register_edge} {vdd}
 + {start(64-k)} {vdd} {start(64-k)+register_edge} 0)

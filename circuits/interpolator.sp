@@ -131,22 +131,24 @@ xsum_p vdd sum_p vss sky130_fd_pr__res_high_po w=4 l=11.05
 xsum_n vdd sum_n vss sky130_fd_pr__res_high_po w=4 l=11.05
 
 * gain stage, gm/id 15 at 200 uA a side (tt), l 0.25 because its offset sits on the small
-* summing swing
+* summing swing. The 830 ohm loads put its pole near 2.4 GHz, so its dc gain is little above
+* its gain at the carrier and a unit's dc step reaches the output coupling no larger than the clock.
 xgain_p gain_n sum_p gain_tail vss sky130_fd_pr__nfet_01v8 w=31 l=0.25 ad=8.99 as=8.99 pd=62.58 ps=62.58
 xgain_n gain_p sum_n gain_tail vss sky130_fd_pr__nfet_01v8 w=31 l=0.25 ad=8.99 as=8.99 pd=62.58 ps=62.58
 xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=8.005
-xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=8.005
+xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=3.88
+xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=3.88
 
-* coupling to the output stage, 2 ns with the output pair's gates
-* every offset up to the gain stage walks with code or sits on a small swing, so the gain
-* stage is coupled to the output stage and the output gates are biased from a replica.
+* coupling into the output stage, 3 kohm against 0.29 pF and the output gates (1 ns)
+* every offset up to the gain stage moves the dc level with code, so the output gates are
+* coupled and biased from a replica. At 1 ns a unit's step has gone within a controller
+* period, and the return resistors cost about a fifth of the output swing.
 xcouple_p coupled_p gain_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcouple_n coupled_n gain_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=8.17
-xreturn_n coupled_n output_bias vss sky130_fd_pr__res_high_po w=0.5 l=8.17
+xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=3.56
+xreturn_n coupled_n output_bias vss sky130_fd_pr__res_high_po w=0.5 l=3.56
 
-* replica of the gain stage's common mode, 100 uA into 3 kohm as in swing_bias
+* output gates at the cml low level, 100 uA into 3 kohm as in swing_bias's replica
 xreplica_load vdd output_bias vss sky130_fd_pr__res_high_po w=1 l=8.06
 xreplica_tail output_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
