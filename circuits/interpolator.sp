@@ -130,12 +130,12 @@ xneutral_qn sum_n q_n sum_n vss sky130_fd_pr__nfet_01v8 w=11.52 l=0.15 ad=3.34 a
 xsum_p vdd sum_p vss sky130_fd_pr__res_high_po w=4 l=11.05
 xsum_n vdd sum_n vss sky130_fd_pr__res_high_po w=4 l=11.05
 
-* gain stage, gm/id 15 at 200 uA a side (tt), l 0.25 because its offset sits on the small
-* summing swing. The 830 ohm loads put its pole near 2.4 GHz, so its dc gain is little above
+* gain stage, gm/id 15 at 300 uA a side (tt), l 0.25 because its offset sits on the small
+* summing swing. The 830 ohm loads put its pole near 2.2 GHz, so its dc gain is little above
 * its gain at the carrier and a unit's dc step reaches the output coupling no larger than the clock.
-xgain_p gain_n sum_p gain_tail vss sky130_fd_pr__nfet_01v8 w=31 l=0.25 ad=8.99 as=8.99 pd=62.58 ps=62.58
-xgain_n gain_p sum_n gain_tail vss sky130_fd_pr__nfet_01v8 w=31 l=0.25 ad=8.99 as=8.99 pd=62.58 ps=62.58
-xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xgain_p gain_n sum_p gain_tail vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.25 ad=13.49 as=13.49 pd=93.58 ps=93.58
+xgain_n gain_p sum_n gain_tail vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.25 ad=13.49 as=13.49 pd=93.58 ps=93.58
+xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=3.88
 xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=3.88
 
