@@ -4,9 +4,9 @@ interpolator phase over the 64 codes
 
 .param period = {1/1.4e9}
 .param edge = 125p
-* each code is held for half a controller period, so the output coupling is judged at twice
-* the rate at which the loop steps the code
-.param hold = {4*period}
+* each code is held for one controller period, so the output coupling is judged at the rate
+* at which the loop steps the code
+.param hold = {8*period}
 .param preamble = {4*period}
 .param jump = 60p
 .param register_edge = 30p

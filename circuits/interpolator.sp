@@ -131,18 +131,18 @@ xsum_p vdd sum_p vss sky130_fd_pr__res_high_po w=4 l=11.05
 xsum_n vdd sum_n vss sky130_fd_pr__res_high_po w=4 l=11.05
 
 * gain stage, gm/id 15 at 300 uA a side (tt), l 0.25 because its offset sits on the small
-* summing swing. The 830 ohm loads put its pole near 2.2 GHz, so its dc gain is little above
-* its gain at the carrier and a unit's dc step reaches the output coupling no larger than the clock.
+* summing swing. The current is half again that of a plain 300 mV stage, to make up what the
+* output coupling and its return resistors take.
 xgain_p gain_n sum_p gain_tail vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.25 ad=13.49 as=13.49 pd=93.58 ps=93.58
 xgain_n gain_p sum_n gain_tail vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.25 ad=13.49 as=13.49 pd=93.58 ps=93.58
 xgain_tail gain_tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=3.88
-xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=3.88
+xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=2 l=8.005
+xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=2 l=8.005
 
-* coupling into the output stage, 3 kohm against 0.29 pF and the output gates (1 ns)
+* coupling into the output stage, 0.29 pF returned through 3 kohm to the cml low level
 * every offset up to the gain stage moves the dc level with code, so the output gates are
-* coupled and biased from a replica. At 1 ns a unit's step has gone within a controller
-* period, and the return resistors cost about a fifth of the output swing.
+* coupled. A unit's dc step leaves through the return and gain loads in series (1.3 ns), well
+* within a controller period, and the return resistors cost about a fifth of the swing.
 xcouple_p coupled_p gain_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcouple_n coupled_n gain_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xreturn_p coupled_p output_bias vss sky130_fd_pr__res_high_po w=0.5 l=3.56

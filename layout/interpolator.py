@@ -37,7 +37,7 @@ OUTPUT = {
     "pole_sum": None,
     "gain_pair": (46.5, 0.25, 12),
     "gain_tail": (60, 0.5, 12),
-    "gain_load": (2, 3.88),
+    "gain_load": (2, 8.005),
     "out_pair": (20, 0.25, 5),
     "out_tail": (40, 0.5, 8),
     "out_load": (2, 3.385),
