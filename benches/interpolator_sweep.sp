@@ -42,7 +42,8 @@ rclock_180 source_180 clock_180 200
 rclock_270 source_270 clock_270 200
 
 * register outputs, code 16 for the operating point, code 0 before the clocks start, then
-* codes 0 to 63, each for one hold. Every unit and both pairs' parking move at the first step.
+* codes 0 to 63, each for one hold, so that every unit moves and every parked pair changes at
+* the first step. A jump of half a cycle while the clocks run would kick the output coupling.
 * sign_i is high in quadrants 1 and 2, sign_q in quadrants 2 and 3
 vsign_i sign_i 0 pwl(0 {vdd} {jump} {vdd} {jump+register_edge} 0
 + {start(16)} 0 {start(16)+register_edge} {vdd} {start(48)} {vdd} {start(48)+register_edge} 0)

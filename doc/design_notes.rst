@@ -126,7 +126,8 @@ Sweep taken before the cell had settled
    off its settled value by 0.8 to 4.3 degrees depending on the code (code 8 worst), 0.1 to 0.5 after
    2.76 ns and within 0.06 after 3.45 ns. The later a code's crossing falls in the window, the more
    settled it is, so the error grew along the codes and jumped where the crossing moved to the
-   next period. The sweep runs 4.2 ns and takes the crossing after 3.45 ns: the extracted INL is
+   next period. The sweep then ran each code for 4.2 ns and took the crossing after 3.45 ns (it now
+   steps the codes in one transient, see interpolator sweep in one transient): the extracted INL was
    0.95 to 1.13 degrees at the four corners and the largest step 6.16 (``signoff sim
    signoff/seizecarrier.toml interpolator_sweep --samples 0``, build/work/m_sweep2, before the
    commit that made the change). The sweep costs half as much again.
@@ -181,6 +182,92 @@ Offset of the summing node walked with code
    every row (INL 1.51 degrees, third harmonic 2.79%), but in ss_hot sample 1 the drive was
    53 mV and the mid-quadrant summing swing 39 mV (64 and 56 mV before), and the duty-cycle
    error was still 39 degrees. The MIM capacitors were then reduced as above.
+
+Offsets under mismatch on the drawn cell
+   With two mismatch samples at every corner the drawn cell ran backwards over some codes: at
+   ss_hot sample 1 the INL was 13.7 degrees, the steps -4.3 to 15.5 degrees and the duty-cycle
+   error 63.8 degrees (clean-clone CI run at bf1f6db), against 0.99, 5.38 to 6.07 and 0.95
+   without mismatch. The groups were told apart on copies of that run's deck in which every
+   device outside one group carries ``mult=1e12``. The kit scales only its mismatch term by
+   ``mult``, so each group keeps the draw of the CI sample and the others lose theirs.
+
+   ========================================  ======  ========  ========  ===========
+   devices that keep their mismatch           INL     smallest  largest   duty error
+                                              (deg)   step      step      (deg)
+   ========================================  ======  ========  ========  ===========
+   all (CI sample 1)                          13.67   -4.26     15.53     63.8
+   none                                       0.99    5.38      6.07      0.95
+   unit core pairs and neutralisation         11.45   -3.03     14.26     20.0
+   unit tails, switches and select inverters  1.34    5.21      6.01      0.96
+   buffers                                    1.29    5.38      6.12      13.2
+   summing loads                              0.84    5.44      5.93      7.8
+   gain stage                                 1.65    5.22      6.35      20.7
+   output stage                               0.89    5.40      5.98      3.9
+   detector clock buffer (the load)           0.99    5.38      6.06      5.3
+   swing_bias                                 0.99    5.38      6.07      0.95
+   ========================================  ======  ========  ========  ===========
+
+   The core pairs make the INL and the backward steps. Each unit moves its current from its I
+   pair to its Q pair, and the two pairs' offsets differ by about 13 mV (one sigma for W 1.1
+   and L 0.5), so the summing node's dc level steps by about 2 mV at each code against a swing
+   of 30 to 40 mV. The duty-cycle error comes from every group up to the gain stage, each dc
+   level on a small swing. Copies run by ``ngspice -b`` with signoff's start-up folder,
+   build/work/split.
+
+Output stage coupled to the gain stage
+   Every group that moves the crossing sits before the output stage, so the gain stage is now
+   coupled to the output pair's gates through 0.29 pF, and the gates are returned through 3 kohm
+   to a replica of the 300 mV CML level. A unit's dc step leaves through the return resistor and
+   the gain load in series, about 1.7 ns at ss_hot. The gain stage runs at 300 uA a side, half
+   again its former current, to make up the swing that the coupling and the return resistors
+   take. The attempts below were each run on the extracted cell at ss_hot with CI's two samples
+   of the time, and the sweep's hold is given with each.
+
+   Attempt 1 returned the gates through 10 kohm (3.3 ns, reckoned without the gain load). Held
+   for eight carrier periods a code, the sweep gave an INL of 3.8 and 4.8 degrees and a duty-cycle
+   error of 7.8 and 11.8 degrees, but steps of -0.3 to 10.8 degrees: with the gate and gain load
+   in the reckoning the time constant was about 4 ns, and each unit's dc step was still there
+   when the code was read. Attempt 2 returned them through 6 kohm and met the rows with the same
+   hold (steps 2.2 to 8.7, INL 1.8 and 2.5, duty-cycle error 4.9 and 11.5 degrees).
+
+   Attempt 3 aimed at a four-period hold, which would halve the sweep's cost. With the deselected
+   pairs parked (next note) and 3 kohm the steps were 0.80 to 10.3 degrees, because the gain
+   stage's dc gain, about 1.8 times its gain at the carrier, made each unit's dc step large against
+   the clock at the coupling. An 830 ohm gain load brought the dc gain down to the gain at the
+   carrier and met every row at every corner in the four-period sweep, but it took a third of the
+   output swing, and in the whole demodulator at ss_hot the detector's clocks swung only 86 to 91
+   mV differential, the latches stopped and the late stream stayed high while the code walked 38
+   codes (acquisition runs). A 0.1 pF coupling with 6 kohm, which keeps the swing, settled no
+   faster, because the output gates' own capacitance then sets the time constant: its four-period
+   and six-period sweeps still differed from a settled sweep by up to 0.6 degree a code. Each
+   code step also gives the summing node a dc bump of about 1.5 mV for two carrier periods
+   without any mismatch, while the newly selected pair's common source falls from its parked
+   level, and the coupling passes it on. The design keeps the 1.5 kohm gain load at 300 uA a side
+   and the hold of one controller period, at which the coupling is judged at the loop's own rate.
+   The mid-quadrant swing at ss_hot on the schematic is 421 mV peak to peak differential at the
+   output stage and 478 mV at the detector clock buffer, against 474 and 514 mV without the
+   coupling (build/work/trial, swing runs).
+
+   The design notes' earlier attempt, a 2.1 ns coupling at the gain stage's gates, was run again
+   on the schematic at ff_cold with ideal parts (the demod bench, no mismatch and both samples).
+   The code climbed from reset to 18 before it turned, 14 codes past the uncoupled lock, and was
+   still near 10 when the 180 ns run ended. The 230 ns run of that attempt took the first turn of
+   the code as lock, as the demod measurement does, and counted the bits of that walk.
+   The same walk from the reset code to a lock 10 to 14 codes away happens without any coupling
+   at ss_hot (the cell of bf1f6db gives 0 to 3 to 52 to 60 codes over 180 ns), so the errors were
+   the lock measure's, not the coupling's.
+
+Deselected pairs' common sources floated
+   Stepping the code inside one transient (interpolator sweep, below) moved the INL at ss_hot from
+   0.99 to 1.49 degrees and gave up to 2.3 degrees of error a code with a four-period hold and 1.7
+   with a sixteen-period hold. A unit's deselected pair had no current and its common source
+   floated, recharging only through the pair's subthreshold current. After a code step it sat at
+   0.90 to 1.02 V against 1.28 to 1.30 V when settled, so each code's phase depended on the codes
+   before it. The per-code sweep started every code from its own operating point and never saw
+   this, and the loop, which moves the code every controller cycle, sees it. Each unit now parks
+   the deselected pair's common source at vdd through a small pfet, which holds the pair off.
+   With parking, holds of four, eight and sixteen periods give the same INL within 0.06 degree on
+   the schematic at ss_hot.
 
 Interpolator layout
 -------------------
@@ -254,6 +341,15 @@ Wider fingers tried and dropped
    the sampling phase keeps at ss_hot, where the nominal run samples 15 degrees before the peak
    (median 75.5 degrees, ``signoff sim signoff/seizecarrier.toml demod --corner ss_hot`` at
    b2545fc), and belongs with interpolator_duty and the sampling-phase budget.
+
+Coupling and parking drawn
+   The two MIM couplings sit beside the gain and output pairs in the stage row, mirrored about
+   the centre line, with their met3 bottom plates on the gain nodes, so the plate's 2 fF more to
+   substrate is on the low-impedance side (the schematic lists the coupled node first for that
+   reason, because Netgen keeps the MIM's pins in order). The coupled, gain and output pairs each
+   share one lane above the stage row, and each coupled net carries about 20 fF of wiring. The
+   park pfets stand beside each unit's inverter pfet in its n-well, and add about 5 fF to each
+   common-source net. The cell grew from 16,077 to 17,054 um2.
 
 Implant spacing and dummy ties
    Neighbouring core devices left nsdm gaps of 0.37 um, which the implant rules refuse, so the
@@ -332,6 +428,20 @@ Limit cycle read through the overshoot
 
 Controller and benches
 ----------------------
+
+Interpolator sweep in one transient
+   The sweep ran each of the 64 codes as its own transient from its own operating point, which
+   hid two faults of the cell (deselected pairs floating, and with a coupling any charge that the
+   operating point leaves on it), and cost about 230 CPU s a run. It now steps the codes inside
+   one transient, each held for one controller period (eight carrier periods) and read in its
+   last period. The clocks are held at their common mode until the middle of their first high
+   phase, so that the coupling starts empty and the first cycles put no charge on it. The
+   operating point is taken at code 16, where every unit is on the other side, and code 0 is set
+   before the clocks start: a start at code 32 with the jump to code 0 made while the clocks ran
+   left code 0 2.5 to 3.6 degrees off at ss_hot, with no error fading as the preamble grew from 8
+   to 24 periods, because a half-cycle jump of the side that carries the current kicks the
+   coupling far harder than any step of the loop. A 20 ps TMAX in place of 10 ps moved the
+   smallest step by 0.1 degree, and was not taken.
 
 Comparisons read as redirects
    ``<`` and ``>`` in ngspice ``let`` and ``if`` lines were taken as file redirects. The benches

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the requirements and the plan alone,
 by hand calculation and by working concrete cases through it. A second review of the plan added
-three cases (R2-1 to R2-3), and a review of the first circuit five more (D2-1 to D2-5). Each
+three cases (R2-1 to R2-3), a review of the first circuit five more (D2-1 to D2-5), and a review
+of the completed design nine more (D3-0 to D3-8), of which D3-0 and D3-2 are answered here. Each
 finding below gives the failing case, the fix, and the run that covers it. Status is that of the
 runs named in the README's table of results.
 
@@ -166,3 +167,27 @@ runs named in the README's table of results.
        in four clean-clone runs of the same work, against 18), in signoff/pending with its three attempts, because each
        whole-circuit run evaluates the extracted interpolators' 576 fingers at every step. The
        whole run stays within CI's 200 CPU minutes (139 to 180).
+   * - D3-0
+     - Every corner, CI's two mismatch samples of the extracted cell: the sweep that CI already
+       ran printed INL up to 15.8 degrees and steps from -4.3 to 15.5 degrees at ss_hot (the phase
+       ran backwards), where the interpolator rows judged only the nominal cell.
+     - serious
+     - The offsets were split by group (design notes, offsets under mismatch): the units' core
+       pairs step the summing node's dc level at every code. The output stage is coupled to the
+       gain stage (1.2 ns), the gain stage's dc gain brought down to about its gain at the carrier,
+       and each unit's deselected pair parked at vdd. The sweep steps the codes in one transient,
+       four carrier periods a code, so the coupling is judged at twice the loop's rate.
+     - interpolator_min_step_mismatch, interpolator_max_step_mismatch and interpolator_inl_mismatch
+       (locked rows, two samples), met at every corner (README). Ten further samples at ss_hot and
+       ss_cold are recorded in the README.
+   * - D3-2
+     - ss_hot sample 1 of the extracted cell: 63.8 degrees of duty-cycle error at the worst code,
+       which the sampling-phase budget had no line for.
+     - serious
+     - The same coupling removes the dc level of every stage before the output stage, so only the
+       output stage's and the detector buffer's offsets remain. The budget gains a line, half the
+       worst code's duty-cycle error for each of the edge and data clocks.
+     - interpolator_duty (own row, two samples at every corner): 14.5 degrees at worst (ss_hot
+       sample 1), met at its former 39 degrees. Tightened to the 8.3 degrees that the budget leaves
+       at ss_hot, it is missed and stands in signoff/pending. ``make budget`` prints the line from
+       CI's sweeps.

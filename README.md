@@ -6,7 +6,9 @@ half-rate bang-bang phase detector of the kind used in clock and data recovery t
 a Costas loop's mixers and filters: it samples the limited carrier at its zero crossings and at
 its peaks, where the sign of the sample is the data. Two phase interpolators, whose 16 units per
 quadrant are weighted to the arctangent law and driven by slow, low-swing clocks, place the
-sampling clocks in 64 steps of 5.625 degrees. A small SystemVerilog controller steps the code by
+sampling clocks in 64 steps of 5.625 degrees. Each interpolator's gain stage is AC-coupled to its
+output stage, so that the offsets of its units, buffers and gain stage, which move with the code,
+never reach the clock. A small SystemVerilog controller steps the code by
 one on the majority of its last three early/late samples.
 
 ```
@@ -24,7 +26,7 @@ one on the majority of its last three early/late samples.
 |---|---|---|
 | limiter | circuits/limiter.sp | 100 ohm termination, three resistively loaded CML stages (800, 800 and 300 mV) with boost pairs, MIM coupling between stages |
 | phase_detector | circuits/phase_detector.sp | DETFF1 to DETFF3 of cml_latch and cml_mux, level-shifting cml_buffer clocks, slave-latch taps, demodulating and dummy muxes |
-| interpolator | circuits/interpolator.sp, layout/interpolator.py | degenerated buffers with sign crossbars, 16 arctangent-weighted units with their own pairs sized for matching, gain and output stages; drawn and extracted |
+| interpolator | circuits/interpolator.sp, layout/interpolator.py | degenerated buffers with sign crossbars, 16 arctangent-weighted units with their own pairs sized for matching and the deselected pair parked at vdd, a gain stage coupled to the output stage (1.7 ns at ss_hot); drawn and extracted |
 | cml_to_cmos | circuits/cml_to_cmos.sp | complementary amplifier (NMOS pair on the tap, lvt PMOS pair behind source followers), threshold replica, two inverters |
 | swing_bias | circuits/swing_bias.sp | reference diode, replica half circuit, servo amplifier driving the tail diode, start-up |
 | demodulator | circuits/demodulator.sp | the top level, with estimated wire loads between blocks |
@@ -71,12 +73,11 @@ figure.
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
-interpolator_duty, met on the schematic interpolator, is missed on the extracted one under mismatch (tt
-34.3 and 24.7, ss_hot 63.8 and 41.0, ss_cold 44.3 and 36.1, ff_cold 17.8 and 15.1 degrees), because the
-drawn cell's wiring takes swing from its summing node. Three attempts are recorded in the design notes,
-and the row stands in signoff/pending with its best figure. Under mismatch the schematic interpolator's
-INL also reached 10.8 degrees and its steps 1.30 to 10.41 degrees (ss_hot, one of four samples); the
-locked interpolator rows carry no samples.
+The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
+interpolator_duty, met at every corner and sample at its former 39 degrees, now holds what the
+sampling-phase budget leaves for it at ss_hot, 8.3 degrees, and misses it there (14.5 degrees, ss_hot
+sample 1), so it stands in signoff/pending. The budget's limiter-noise line is referred to the two 50 ohm
+sources rather than the pins and so counts the noise twice (design review D3-4), which is not yet mended.
 
 In every demod run the late tap was also read at 16 phases spread over one carrier period after each
 controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
@@ -109,17 +110,24 @@ mismatch runs of the limiter_duty deck. The loop is the controller's exact seque
 data sample nearest its centre with the bit clock at 4/9 of the carrier.
 
 `make model` runs the `model` bench at every corner: the block runs, the model, and the 64-code sweep of
-the extracted interpolator that the model is held to. In the CI run its INL agreed with the extracted
-sweep within 0.86, 0.79, 0.64 and 1.07 degrees at tt, ss_hot, ss_cold and ff_cold, and it counted no error
-over 100,000 bits at 20 mVpp at any corner. Its limit cycle spans 7 codes over 80 ns, as does the demod
+the extracted interpolator that the model is held to. With the coupled output stage its INL agreed with
+the extracted sweep within 0.88, 0.93, 0.90 and 0.92 degrees at tt, ss_hot, ss_cold and ff_cold, and it
+counted no error over 100,000 bits at 20 mVpp at any corner (`signoff sim signoff/seizecarrier.toml model`
+at dc81941, build/work/model1). The drive runs start from balanced clocks, as the sweep does, so that the
+coupling starts empty. Its limit cycle spans 7 codes over 80 ns, as does the demod
 run's at tt.
 
 `make budget` prints the sampling-phase budget of each corner from the folder of the last whole sign-off
-run: INL and half the largest step from the extracted sweep, the limit cycle (half its span, rounded up,
-at the largest step), the timing quantization of the 4/9 ratio, 7 sigma of the estimated noise, the 3-sigma
-duty-cycle error and the worst edge-to-data clock skew of the demod runs. In the CI run the sums are 67.7,
-78.6, 68.2 and 65.9 degrees of the 90 that a hard decision can lose, 11.4 degrees of margin at ss_hot,
-where the noise estimate (30.6 degrees) is the largest item. `make datasheet` writes doc/datasheet.md and its
+run: INL and half the largest step, the worst of the corner's extracted sweeps with and without mismatch,
+the limit cycle (half its span, rounded up, at that largest step), the timing quantization of the 4/9
+ratio, 7 sigma of the estimated noise, the limiter's 3-sigma duty-cycle error, the interpolator's
+duty-cycle error (half the worst code's for each of the edge and data clocks, so the worst code's whole
+figure) and the worst edge-to-data clock skew of the demod runs. With the runs of commit dc81941 named in this README (the sweeps of build/work/sw_all4, the model of
+build/work/model1 and the demod runs of build/work/whole3, the same runs that CI makes) the sums are 76.9,
+96.2, 79.2 and 69.9 degrees at tt, ss_hot, ss_cold and ff_cold of the 90 that a hard decision can lose:
+the budget is overdrawn by 6.2 degrees at ss_hot. Its largest items there are the limit cycle (31.2
+degrees, four codes at the largest step under mismatch), the noise estimate (30.6 degrees, which counts the
+noise twice, design review D3-4) and the interpolator's duty-cycle error (14.5 degrees). `make datasheet` writes doc/datasheet.md and its
 plots from the same folder.
 
 ## Controller
@@ -158,16 +166,17 @@ which is never committed). The 16 units stand in one row in the order 8, 6, 10, 
 the neutralisation devices at each end. The I core row is drawn upside down under the Q row, so both
 face one summing channel, and the clock and summing pairs cross over at the centre line. The I and Q
 buffers are mirrored over the two ends of the array, each in its own guard ring. The summing loads are
-split in A B B A order, and the gain and output stages are mirrored about the centre. Every port is
-labelled on met3. The buffer, gain and output loads are single devices in mirrored places, not
-interdigitated.
+split in A B B A order, and the gain and output stages are mirrored about the centre, with the two
+MIM couplings at the ends of the stage row and their bottom plates on the gain nodes. Each unit's two
+park pfets stand beside its inverter pfet. Every port is labelled on met3. The buffer, gain and output
+loads are single devices in mirrored places, not interdigitated.
 
 | figure | value |
 |---|---|
-| area | 16,077 um2 (123.8 x 129.8 um) |
-| devices matched by LVS | 194, and 27 ports |
-| wiring capacitance (extraction, capacitance only) | 1,078 fF |
-| transistor fingers in the extracted netlist | 288, against 174 transistors in the schematic |
+| area | 17,064 um2 (123.8 x 137.7 um) |
+| devices matched by LVS | 259, and 27 ports |
+| wiring capacitance (extraction, capacitance only) | 1,320 fF |
+| transistor fingers in the extracted netlist | 369, against 207 transistors in the schematic |
 
 `make pi-layout` draws the cell and runs `signoff run signoff/interpolator.toml`: DRC in the kit's
 KLayout deck and in Magic, LVS, extraction and the 64-code sweep of the extracted netlist at every corner,
@@ -175,6 +184,113 @@ and the planted layout fault (tests/faults/unit_tail_by_position.patch), which L
 the whole diffusion of each summing net to one finger of a neutralisation device, whose source and drain
 are both on that net, so the extracted summing nodes carry their junction capacitance about twice and the
 extracted figures err on the slow side.
+
+## Interpolator under mismatch
+
+Offsets are untrimmed, so every CI run sweeps the extracted interpolator with two fixed-seed mismatch
+samples at every corner as well as without mismatch, and holds the INL and steps of both to the
+specification's limits and the worst-code duty-cycle error of the clock buffer that it drives to the
+project's row. Copies of CI's sweep at ss_hot sample 1 of the former cell, each with the mismatch of one
+group of devices alone, put the INL and the backward steps on the units' core pairs, whose offsets moved
+the summing node's dc level at every code, and the duty-cycle error on every stage before the output
+stage (design notes, offsets under mismatch). The gain stage is therefore coupled to the output stage,
+and each unit parks its deselected pair at vdd.
+
+The sweep (benches/interpolator_sweep.sp) steps the 64 codes inside one transient, each held for one
+controller period (5.71 ns, eight carrier periods) and read in its last carrier period, so that the
+coupling is judged at the rate at which the loop steps the code. It starts from an operating point at
+code 16, with balanced clocks, and sets code 0 before the clocks start.
+
+| corner and sample | INL (deg) | smallest step (deg) | largest step (deg) | duty-cycle error, worst code (deg) | third harmonic, summing node (%) |
+|---|---|---|---|---|---|
+| tt | 1.17 | 5.24 | 6.14 | 0.3 | 1.76 |
+| tt sample 1 | 1.93 | 4.84 | 6.45 | 7.3 | 1.77 |
+| tt sample 2 | 1.77 | 4.54 | 6.45 | 1.6 | 1.75 |
+| ss_hot | 1.06 | 5.19 | 6.27 | 0.5 | 1.54 |
+| ss_hot sample 1 | 2.16 | 3.28 | 7.18 | 14.5 | 1.55 |
+| ss_hot sample 2 | 2.19 | 2.89 | 7.80 | 3.5 | 1.54 |
+| ss_cold | 0.97 | 5.09 | 6.12 | 0.5 | 1.56 |
+| ss_cold sample 1 | 2.22 | 4.03 | 6.88 | 7.1 | 1.58 |
+| ss_cold sample 2 | 2.06 | 3.43 | 7.27 | 2.9 | 1.56 |
+| ff_cold | 1.27 | 5.14 | 6.10 | 0.2 | 2.03 |
+| ff_cold sample 1 | 1.92 | 4.94 | 6.45 | 3.7 | 2.05 |
+| ff_cold sample 2 | 1.89 | 4.84 | 6.35 | 1.3 | 2.02 |
+
+Run: `signoff sim signoff/seizecarrier.toml interpolator_sweep` at commit dc81941 (build/work/sw_all4),
+the same sweeps that CI runs. Before the change, CI's sweeps of the drawn cell at bf1f6db gave at ss_hot
+an INL of 13.7 and 15.8 degrees, steps from -4.3 to 15.5 degrees and duty-cycle errors of 63.8 and 41.0
+degrees.
+
+The sweep was checked against a settled one: each code run as its own 8 ns transient from balanced
+clocks and read in its last period (within 0.04 degree of a 16 ns run at ss_hot). Without mismatch its
+INL and steps differ from the stepped sweep's as below, because each code step gives the coupling a dc
+kick of which about 3% is left a controller period later (design notes, output stage coupled to the
+gain stage). That is more than the 0.1 degree that the stepped sweep was to keep to the former sweep.
+
+| corner | INL (deg), settled / stepped | smallest step (deg) | largest step (deg) | phase difference, mean removed (deg) |
+|---|---|---|---|---|
+| tt | 1.10 / 1.17 | 5.26 / 5.24 | 6.08 / 6.14 | -0.13 to 0.16 |
+| ss_hot | 0.92 / 1.06 | 5.36 / 5.19 | 6.12 / 6.27 | -0.25 to 0.38 |
+| ss_cold | 0.90 / 0.97 | 5.32 / 5.09 | 5.99 / 6.12 | -0.25 to 0.31 |
+| ff_cold | 1.26 / 1.27 | 5.16 / 5.14 | 6.09 / 6.10 | -0.07 to 0.14 |
+
+The settled sweeps are a copy of the former deck with the balanced clocks and 8 ns runs (build/work/trial,
+percode runs at dc81941); they are not part of CI. The stepped sweep keeps within 0.1 degree of them at tt
+and ff_cold, and differs by up to 0.23 degree (smallest step, ss_cold) at the slow corners, where the
+coupling is slowest.
+
+### Beyond CI's draws
+
+Ten further draws at ss_hot and at ss_cold (`signoff sim signoff/seizecarrier.toml interpolator_sweep
+--corner ss_hot,ss_cold --samples 10 --seed 7` at dc81941, build/work/yield_sweep), extracted:
+
+| corner and sample | INL (deg) | smallest step (deg) | largest step (deg) | duty-cycle error, worst code (deg) |
+|---|---|---|---|---|
+| ss_cold sample 70001 | 1.26 | 4.38 | 7.86 | 10.5 |
+| ss_cold sample 70002 | 1.67 | 3.63 | 7.06 | 2.2 |
+| ss_cold sample 70003 | 1.75 | 4.64 | 7.10 | 3.0 |
+| ss_cold sample 70004 | 1.55 | 4.38 | 7.31 | 2.5 |
+| ss_cold sample 70005 | 2.16 | 3.42 | 6.66 | 2.4 |
+| ss_cold sample 70006 | 1.75 | 4.59 | 8.28 | 8.7 |
+| ss_cold sample 70007 | 2.77 | 4.43 | 6.89 | 8.4 |
+| ss_cold sample 70008 | 1.37 | 4.63 | 7.05 | 3.2 |
+| ss_cold sample 70009 | 1.36 | 4.38 | 6.50 | 8.5 |
+| ss_cold sample 70010 | 2.11 | 3.83 | 6.90 | 4.0 |
+| ss_hot sample 70001 | 1.41 | 4.18 | 8.20 | 20.4 |
+| ss_hot sample 70002 | 1.97 | 3.33 | 7.36 | 3.2 |
+| ss_hot sample 70003 | 2.27 | 4.08 | 7.20 | 2.8 |
+| ss_hot sample 70004 | 1.50 | 4.03 | 7.86 | 2.4 |
+| ss_hot sample 70005 | 2.23 | 2.89 | 6.81 | 3.3 |
+| ss_hot sample 70006 | 2.03 | 4.43 | 8.73 | 16.5 |
+| ss_hot sample 70007 | 3.09 | 4.20 | 7.17 | 14.6 |
+| ss_hot sample 70008 | 1.52 | 4.33 | 7.26 | 5.7 |
+| ss_hot sample 70009 | 1.24 | 4.23 | 6.65 | 17.9 |
+| ss_hot sample 70010 | 2.19 | 3.48 | 7.31 | 6.1 |
+
+Every draw keeps the phase monotonic with steps of 2.89 to 8.73 degrees and an INL of at most 3.09
+degrees, inside the specification's limits. The duty-cycle error is 2.2 to 20.4 degrees, above the 8.3
+degrees that the budget now leaves in seven of the 20 draws (up to 20.4 at ss_hot), so the output stage's
+and the detector buffer's own offsets, which the coupling does not remove, are the next cause to remove.
+
+Six further draws of the whole demodulator at ss_hot, carrier phase 90, from reset (`signoff sim
+signoff/seizecarrier.toml demod --corner ss_hot --samples 6 --seed 7` at dc81941, build/work/yield_demod):
+
+| corner and sample | lock code (first turn) | bits | errors | skew (ps) | sampling phase, median (deg) | 10th to 90th percentile (deg) |
+|---|---|---|---|---|---|---|
+| ss_hot (no mismatch) | 60.50 | 89 | 0 | 12.4 | 66.6 | 44.9 to 106.1 |
+| ss_hot sample 70001 | 60.50 | 89 | 0 | -4.2 | 60.6 | 31.1 to 107.6 |
+| ss_hot sample 70002 | 60.50 | 89 | 42 | 36.4 | 56.2 | 21.5 to 109.2 |
+| ss_hot sample 70003 | 61.50 | 86 | 0 | 20.4 | 69.8 | 52.4 to 115.5 |
+| ss_hot sample 70004 | 61.50 | 86 | 0 | -9.0 | 77.7 | 47.7 to 120.0 |
+| ss_hot sample 70005 | 60.50 | 89 | 0 | -9.8 | 55.5 | 28.8 to 105.6 |
+| ss_hot sample 70006 | 60.50 | 89 | 0 | 1.9 | 72.8 | 47.1 to 107.1 |
+
+One draw of six counts 42 errors. In every run the code turns three codes after reset and then walks
+about 14 codes to its lock, and the measurement counts bits from that first turn. In the failing draw the
+walk went four codes further (to code 48) and the data clock buffer was 36.4 ps slower than the edge
+buffer, so the data sample came within 21.5 degrees of a zero crossing during the walk. Both causes, the
+lock taken at the first turn and the data sample's place, belong to the next piece of work (design review
+D3-1 and D3-3).
 
 ## Clock timing inside the detector
 
@@ -186,19 +302,22 @@ interpolators.
 
 | corner and sample | edge buffer (ps) | data buffer (ps) | skew (ps) | sampling phase, median (deg) | 10th to 90th percentile (deg) |
 |---|---|---|---|---|---|
-| tt (no mismatch) | 35.5 | 46.3 | 10.9 | 89.6 | 73.2 to 114.5 |
-| tt sample 1 | 29.7 | 43.4 | 13.7 | 100.5 | 74.3 to 117.5 |
-| tt sample 2 | 30.9 | 43.0 | 12.1 | 97.6 | 79.2 to 118.1 |
-| ss_hot sample 1 | 28.6 | 45.7 | 17.0 | 94.4 | 48.6 to 130.2 |
-| ss_hot sample 2 | 32.4 | 45.9 | 13.5 | 94.5 | 65.3 to 119.7 |
-| ss_cold sample 1 | 33.6 | 48.0 | 14.4 | 96.1 | 72.0 to 128.9 |
-| ss_cold sample 2 | 34.4 | 46.9 | 12.5 | 94.2 | 66.6 to 117.5 |
-| ff_cold sample 1 | 24.9 | 35.5 | 10.5 | 96.7 | 80.1 to 115.8 |
-| ff_cold sample 2 | 25.5 | 34.9 | 9.4 | 95.5 | 78.7 to 114.1 |
+| tt (no mismatch) | 35.7 | 46.6 | 10.9 | 85.5 | 68.1 to 108.7 |
+| tt sample 1 | 38.7 | 41.3 | 2.6 | 90.3 | 68.3 to 109.9 |
+| tt sample 2 | 37.2 | 44.1 | 6.9 | 90.1 | 73.9 to 113.0 |
+| ss_hot sample 1 | 47.0 | 43.4 | -3.6 | 56.0 | 27.0 to 106.9 |
+| ss_hot sample 2 | 45.0 | 50.3 | 5.3 | 64.2 | 36.9 to 112.9 |
+| ss_cold sample 1 | 42.6 | 46.5 | 4.0 | 94.4 | 76.7 to 117.6 |
+| ss_cold sample 2 | 41.1 | 49.3 | 8.2 | 96.8 | 78.1 to 116.8 |
+| ff_cold sample 1 | 30.2 | 34.8 | 4.5 | 90.8 | 77.5 to 108.4 |
+| ff_cold sample 2 | 29.2 | 36.0 | 6.9 | 89.9 | 75.6 to 106.3 |
 
-The data buffer is 9.4 to 17.0 ps (4.7 to 8.6 degrees of the carrier) slower than the edge buffer. Over
-the limit cycle the data clock samples up to 41 degrees from the peak (10th and 90th percentiles of the
-sampling instants, ss_hot sample 1), and its median lies within 11 degrees of the peak in every run.
+The skew between the buffers is -3.6 to 10.9 ps. At ss_hot the code first turns three codes after reset
+and then walks about 14 codes down to its lock near code 53, which it reaches near 130 ns; the demod
+measurement takes the first turn as lock (design review D3-3, not yet mended), so the ss_hot figures
+above include that walk, and the data sample passes within 27 degrees of a zero crossing during it. At the
+other corners the lock lies within three codes of the reset code and the median sampling phase is within
+5 degrees of the peak.
 
 ## Whole demodulator at every corner
 
@@ -207,21 +326,24 @@ run does, and prints lock time, errors and bits for each run.
 
 | corner and sample | lock time (ns) | lock code | bits | errors | power (mW) |
 |---|---|---|---|---|---|
-| tt (no mismatch) | 46.9 | 63.36 | 82 | 0 | 42.5 |
-| tt sample 1 | 46.9 | 63.36 | 82 | 0 | 41.9 |
-| tt sample 2 | 46.9 | 0.07 | 82 | 0 | 43.1 |
-| ss_hot sample 1 | 46.9 | 62.50 | 82 | 0 | 34.5 |
-| ss_hot sample 2 | 41.2 | 62.93 | 86 | 0 | 35.4 |
-| ss_cold sample 1 | 46.9 | 62.64 | 82 | 0 | 35.3 |
-| ss_cold sample 2 | 41.2 | 62.93 | 86 | 0 | 36.5 |
-| ff_cold sample 1 | 58.3 | 4.00 | 75 | 0 | 51.8 |
-| ff_cold sample 2 | 58.3 | 4.00 | 75 | 0 | 53.5 |
+| tt (no mismatch) | 46.9 | 63.36 | 82 | 0 | 43.4 |
+| tt sample 1 | 46.9 | 63.36 | 82 | 0 | 42.8 |
+| tt sample 2 | 52.6 | 0.93 | 79 | 0 | 44.1 |
+| ss_hot sample 1 | 35.5 | 60.50 | 89 | 0 | 35.3 |
+| ss_hot sample 2 | 41.2 | 61.50 | 86 | 0 | 36.3 |
+| ss_cold sample 1 | 41.2 | 62.36 | 86 | 0 | 36.0 |
+| ss_cold sample 2 | 41.2 | 62.93 | 86 | 0 | 37.4 |
+| ff_cold sample 1 | 64.1 | 4.50 | 71 | 0 | 52.9 |
+| ff_cold sample 2 | 64.1 | 4.50 | 71 | 0 | 54.7 |
 
-Run: `signoff sim signoff/seizecarrier.toml demod acquire hold` at commit b2545fc on this host
-(build/work/recal_old), whose demod runs are those of `make corners`, extracted interpolators. The
-demod runs stop at 180 ns, so they count fewer bits than the 230 ns runs before them; the latest lock is
-58.3 ns after the start, 38.3 ns after reset. The 26 whole-circuit runs (9 demod, 8 acquisition and 8
-hold, and one acquisition restart) took 6,034 CPU seconds and 15 minutes on 8 cores.
+Run: `signoff sim signoff/seizecarrier.toml demod acquire hold` at commit dc81941 on this host
+(build/work/whole3), whose demod runs are those of `make corners`, extracted interpolators. Lock time and
+lock code are those of the first turn of the code, which at ss_hot is not yet the lock (above). The
+acquisition and hold runs of the same command found the locks that signoff/seizecarrier.toml now predicts
+(acquisition: 63.5 and 0.4 at tt, 56.0 and 56.3 at ss_hot, 62.3 and 61.5 at ss_cold, 4.5 and 5.4 at
+ff_cold), met every acquisition and hold row, and restarted four of 16 runs from the stale predictions of
+the former cell. The 25 whole-circuit runs and four restarts took 10,688 CPU seconds and 33 minutes on 7 of
+8 cores, with other runs beside them.
 
 ## Crossed corners
 
@@ -276,7 +398,7 @@ the interpolator (about 10 s).
 | demod at tt, the deck before this work (KLU, xtrtol 7, TMAX 20 ps, 230 ns), extracted interpolators, beside five short runs | 272 |
 | demod at tt, today's deck (TMAX 100 ps, 180 ns), extracted interpolators | 209 |
 | detector_sign, one sample at tt: TMAX 20 ps with alterparam, then TMAX 100 ps with alter | 28.9, 19.1 |
-| interpolator_sweep at ss_hot, extracted, its deck alone, codes run to 2.8 ns (they now run to 4.2 ns, interpolator notes) | 63 |
+| interpolator_sweep at ss_hot, extracted, its deck alone, each code its own transient run to 2.8 ns (an earlier deck; codes later ran to 4.2 ns, and are now stepped in one transient) | 63 |
 | demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
 
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
