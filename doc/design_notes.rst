@@ -562,3 +562,10 @@ CI time
    clean-clone run at 60921a2 took 8,327 CPU s and 19.9 minutes, 30.2 times, and three later ones
    with the same simulations 8,446 to 10,776 CPU s (30.6 to 39.0 times, up to 180 CPU minutes), with
    nothing else running on the host.
+
+   The coupled and parked interpolator made CI dearer. Its extracted netlist holds 369 fingers
+   against 288, and each whole-circuit run evaluates two of them. The sweep holds every code for a
+   controller period, because the coupling keeps about 3% of each code step's kick after that time
+   and a four-period hold read up to 1 degree off a settled sweep. The clean-clone run at 58be161
+   took 18,203 CPU s and 44.5 minutes on 8 cores (README, CI time), past the project's 200 CPU
+   minutes.

@@ -35,7 +35,7 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit 60921a2 on this host (8 cores). In every row the interpolator is its
+the clean-clone `.ci/run` at commit 58be161 on this host (8 cores). In every row the interpolator is its
 extracted layout (capacitance only); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
@@ -45,21 +45,24 @@ figure.
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 82 | tt | met |
-| power | at most 60 mW | 42.5 mW | tt | met |
-| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 0 in 75 | ff_cold sample 1 (0 errors in all 8 runs) | met |
-| acquire_excursion | at most 6 codes | 5.85 | ss_hot, start above | met |
+| power | at most 60 mW | 43.4 mW | tt | met |
+| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 0 in 71 | ff_cold sample 1 (0 errors in all 8 runs) | met |
+| acquire_excursion | at most 6 codes | 4.19 | ss_hot, start below | met |
 | acquire_errors, acquire_bits | 0 errors in at least 48 bits | 0 in 53 | all 8 runs | met |
-| acquire_start | at least 14 codes | 14.15 | ss_hot, start above | met |
+| acquire_start | at least 14 codes | 14.5 | tt, start below | met |
 | hold_errors, hold_bits | 0 errors in at least 48 bits | 0 in 52 | all 8 runs, 20 and 800 mVpp | met |
-| hold_start | at most 2 codes | 1.25 | tt, 20 mVpp | met |
-| interpolator_min_step | at least 1.5 deg | 5.19 | ff_cold | met, extracted |
-| interpolator_max_step | at most 10 deg | 6.16 | ff_cold | met, extracted |
-| interpolator_inl | at most 6 deg (stretch 3) | 1.13 | ff_cold | met, extracted, stretch met |
-| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.13 | ff_cold | met, extracted |
+| hold_start | at most 2 codes | 0.94 | ss_hot, 20 mVpp | met |
+| interpolator_min_step | at least 1.5 deg | 5.09 | ss_cold | met, extracted |
+| interpolator_max_step | at most 10 deg | 6.28 | ss_hot | met, extracted |
+| interpolator_inl | at most 6 deg (stretch 3) | 1.27 | ff_cold | met, extracted, stretch met |
+| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.54 at tt (2.89 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.45 at tt (7.80 over every corner) | tt sample 1 (ss_hot sample 2) | met, extracted |
+| interpolator_inl_mismatch | at most 6 deg, 2 samples | 1.93 at tt (2.22 over every corner) | tt sample 1 (ss_cold sample 1) | met, extracted |
+| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.27 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
 | bias_startup | at most 2 us | 0 | every corner | met |
-| model_inl_agreement | at most 1.5 deg | 1.07 | ff_cold | met, model against extracted |
+| model_inl_agreement | at most 1.5 deg | 0.93 | ss_hot | met, model against extracted |
 | model_errors, model_bits (stretch) | 0 errors in at least 100,000 bits at 20 mVpp | 0 in 100,000 | every corner | met, model |
 | controller_bench, controller_bench_checks | 0 failures in at least 1,000 checks | 0 in 1,222 | logic | met |
 | controller_reset | no unknown output after reset | 0 | logic | met |
@@ -69,9 +72,13 @@ figure.
 | limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
 | limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
 | limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met |
-| interpolator_duty (own row) | at most 39 deg | 63.8 | ss_hot sample 1 | missed, pending after three attempts (schematic: 24.5) |
+| interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 14.5 | ss_hot sample 1 | missed, pending |
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
+
+The three locked mismatch rows carry samples but no corners, so signoff judges them at tt; CI's sweeps run
+both samples at every corner, and the figures in brackets are the worst of those (section below), which
+meet the same limits.
 
 The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
 interpolator_duty, met at every corner and sample at its former 39 degrees, now holds what the
