@@ -408,6 +408,16 @@ the interpolator (about 10 s).
 | interpolator_sweep at ss_hot, extracted, its deck alone, each code its own transient run to 2.8 ns (an earlier deck; codes later ran to 4.2 ns, and are now stepped in one transient) | 63 |
 | demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
 
+The clean-clone `.ci/run` at 58be161 (empty HOME, ../shared beside it) took 44.5 minutes of wall time
+on 8 cores and 18,203 CPU seconds (303 CPU minutes, user plus system), and ended SIGNOFF PASS for the
+interpolator and SIGNOFF OPEN for the demodulator with every failure in signoff/pending, and 167 unit tests
+passed. The clean-clone run of bf1f6db, made right after it on the same host with the lock as it stood
+then, took 39.9 minutes and 16,932 CPU seconds (282 CPU minutes). The interpolator now
+holds 369 transistor fingers against 288, for the parked pairs, the coupling and the wider gain stage, so
+every whole-circuit run is dearer, and each sweep holds every code for a controller period. The run is past
+the project's 200 CPU minutes, and on 2 cores it would take about 150 minutes, past CI's 120. Earlier runs
+on this host are below.
+
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
 8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
 ended SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the demodulator, every failure in
