@@ -415,8 +415,9 @@ passed. The clean-clone run of bf1f6db, made right after it on the same host wit
 then, took 39.9 minutes and 16,932 CPU seconds (282 CPU minutes). The interpolator now
 holds 369 transistor fingers against 288, for the parked pairs, the coupling and the wider gain stage, so
 every whole-circuit run is dearer, and each sweep holds every code for a controller period. The run is past
-the project's 200 CPU minutes, and on 2 cores it would take about 150 minutes, past CI's 120. Earlier runs
-on this host are below.
+the project's 200 CPU minutes, as bf1f6db's run on the same day was, and on 2 cores it would take about
+150 minutes, past CI's 120. The pair is one back-to-back pair, so the 7.5% between them is within the
+spread of runs of the same work here. Earlier runs on this host are below.
 
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
 8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
