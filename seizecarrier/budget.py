@@ -39,12 +39,18 @@ def read_json(path: Path) -> dict:
         raise BudgetError(f"{path}: {error}") from None
 
 
-def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
-    """Largest edge-to-data clock skew of the corner's demod runs, in degrees of carrier."""
-    folders = sorted(path for path in (runs / "demod").glob(f"{corner}*")
+def corner_runs(bench: Path, corner: str) -> list[Path]:
+    """Run folders of a bench at the corner, without mismatch and with each sample."""
+    folders = sorted(path for path in bench.glob(f"{corner}*")
                      if path.name == corner or path.name.startswith(f"{corner}_sample_"))
     if not folders:
-        raise BudgetError(f"{runs / 'demod'}: no demod run at {corner}")
+        raise BudgetError(f"{bench}: no run at {corner}")
+    return folders
+
+
+def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
+    """Largest edge-to-data clock skew of the corner's demod runs, in degrees of carrier."""
+    folders = corner_runs(runs / "demod", corner)
     try:
         skews = {folder.name: spice.figure(folder / "post.log", "clock_skew_ps") for folder in folders}
     except ValueError as error:
@@ -55,12 +61,8 @@ def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
 
 def sweep_runs(runs: Path, corner: str) -> dict:
     """Phases and load crossings of the corner's interpolator sweeps, without and with mismatch."""
-    folders = sorted(path for path in (runs / "interpolator_sweep").glob(f"{corner}*")
-                     if path.name == corner or path.name.startswith(f"{corner}_sample_"))
-    if not folders:
-        raise BudgetError(f"{runs / 'interpolator_sweep'}: no sweep at {corner}")
     result = {}
-    for folder in folders:
+    for folder in corner_runs(runs / "interpolator_sweep", corner):
         phases, crossings, _ = sweep.parse_sweep(folder / sweep.SWEEP_FILE)
         result[folder.name] = (phases, crossings)
     return result
