@@ -417,7 +417,7 @@ holds 369 transistor fingers against 288, for the parked pairs, the coupling and
 every whole-circuit run is dearer, and each sweep holds every code for a controller period. The run is past
 the project's 200 CPU minutes, as bf1f6db's run on the same day was, and on 2 cores it would take about
 150 minutes, past CI's 120. The pair is one back-to-back pair, so the 7.5% between them is within the
-spread of runs of the same work here. Earlier runs on this host are below.
+spread of runs of the same work here. One demod run at tt alone, at c7722ce right after both (`signoff sim signoff/seizecarrier.toml demod --corner tt --samples 0 -j 1`, build/work/demod_alone, with the extraction), took 341 CPU seconds, so the new run took 53.4 times it and bf1f6db's 49.7 times. Earlier runs on this host are below.
 
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
 8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
