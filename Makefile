@@ -31,10 +31,15 @@ build/rtl/controller.json: rtl/controller.sv
 	yosys -q -p "read_slang $<; synth -top controller; check -assert; write_json $@"
 
 # the drawn interpolator, never committed
-layout: build/layout/interpolator.gds
+layout: build/layout/interpolator.gds build/extracted/interpolator.merged.spice
 
 build/layout/interpolator.gds: layout/interpolator.py | setup
 	$(PYTHON) layout/interpolator.py $@
+
+# magic's extraction with parallel fingers merged, which the whole-circuit benches simulate
+build/extracted/interpolator.merged.spice: build/layout/interpolator.gds seizecarrier/fingers.py signoff/interpolator.toml
+	$(SIGNOFF) extract signoff/interpolator.toml interpolator
+	$(PYTHON) -m seizecarrier.fingers build/extracted/interpolator.spice $@
 
 build: gmid rtl layout
 

@@ -569,3 +569,16 @@ CI time
    and a four-period hold read up to 1 degree off a settled sweep. The clean-clone run at 58be161
    took 18,203 CPU s and 44.5 minutes on 8 cores (README, CI time), past the project's 200 CPU
    minutes.
+
+   The demodulator's configuration now simulates Magic's extraction with the parallel fingers of
+   each transistor merged into one device of m fingers (seizecarrier.fingers, run by ``make
+   layout``). The 318 transistor fingers become 207 devices, one for each transistor of the
+   schematic, 24 shorted dummies are dropped, and every wiring capacitor is kept. signoff matches
+   this netlist against the schematic and against the capacitance of its own extraction. The kit
+   divides a transistor's mismatch by sqrt(mult), so mult carries the finger count and each merged
+   device keeps the mismatch of its fingers taken together. The draws are therefore new, with the
+   same statistics. Run side by side on one host (build/work/merge), the demod run at tt gave the
+   same figures (one sampling-phase percentile 68.2 against 68.1 degrees) in 272 CPU s against 364,
+   and the nominal sweep at ss_cold moved its steps, INL and duty-cycle error by at most 0.05
+   degree and took 252 CPU s against 400. The interpolator's own configuration still simulates Magic's netlist finger by
+   finger, so extracted_inl stays on signoff's extraction.
