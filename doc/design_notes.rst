@@ -581,4 +581,5 @@ CI time
    same figures (one sampling-phase percentile 68.2 against 68.1 degrees) in 272 CPU s against 364,
    and the nominal sweep at ss_cold moved its steps, INL and duty-cycle error by at most 0.05
    degree and took 252 CPU s against 400. The interpolator's own configuration still simulates Magic's netlist finger by
-   finger, so extracted_inl stays on signoff's extraction.
+   finger, so extracted_inl stays on signoff's extraction. The clean-clone CI run at dd138a3 took
+   13,792 CPU s, and bf1f6db's right after it 16,353, so 84.3% (README, CI time).

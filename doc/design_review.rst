@@ -174,9 +174,9 @@ runs named in the README's table of results.
      - serious
      - The offsets were split by group (design notes, offsets under mismatch): the units' core
        pairs step the summing node's dc level at every code. The output stage is coupled to the
-       gain stage (1.2 ns), the gain stage's dc gain brought down to about its gain at the carrier,
-       and each unit's deselected pair parked at vdd. The sweep steps the codes in one transient,
-       four carrier periods a code, so the coupling is judged at twice the loop's rate.
+       gain stage (0.29 pF returned through 3 kohm, about 1.3 ns at tt), and each unit's deselected
+       pair is parked at vdd. The sweep steps the codes in one transient, one controller period a
+       code, so the coupling is judged at the loop's rate.
      - interpolator_min_step_mismatch, interpolator_max_step_mismatch and interpolator_inl_mismatch
        (locked rows, two samples), met at every corner (README). Ten further samples at ss_hot and
        ss_cold are recorded in the README.
@@ -187,7 +187,7 @@ runs named in the README's table of results.
      - The same coupling removes the dc level of every stage before the output stage, so only the
        output stage's and the detector buffer's offsets remain. The budget gains a line, half the
        worst code's duty-cycle error for each of the edge and data clocks.
-     - interpolator_duty (own row, two samples at every corner): 14.5 degrees at worst (ss_hot
-       sample 1), met at its former 39 degrees. Tightened to the 8.3 degrees that the budget leaves
+     - interpolator_duty (own row, two samples at every corner): 9.54 degrees at worst (ss_hot
+       sample 2 of the merged-finger netlist; 14.5 on Magic's fingers), met at its former 39 degrees. Tightened to the 8.3 degrees that the budget leaves
        at ss_hot, it is missed and stands in signoff/pending. ``make budget`` prints the line from
        CI's sweeps.

@@ -35,8 +35,8 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit 58be161 on this host (8 cores). In every row the interpolator is its
-extracted layout (capacitance only); the other blocks are schematic, with estimated wire loads between
+the clean-clone `.ci/run` at commit dd138a3 on this host (8 cores). In every row the interpolator is its
+extracted layout (capacitance only, with parallel fingers merged in the demodulator's configuration); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
 datasheet (doc/datasheet.md) is generated from the same run and lists every row with the source of its
@@ -46,23 +46,23 @@ figure.
 |---|---|---|---|---|
 | demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 82 | tt | met |
 | power | at most 60 mW | 43.4 mW | tt | met |
-| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 0 in 71 | ff_cold sample 1 (0 errors in all 8 runs) | met |
+| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 40 in 86, and at least 68 bits | ss_hot sample 1 (0 errors in the other 7 runs), ff_cold sample 1 | errors missed, pending; bits met |
 | acquire_excursion | at most 6 codes | 4.19 | ss_hot, start below | met |
 | acquire_errors, acquire_bits | 0 errors in at least 48 bits | 0 in 53 | all 8 runs | met |
 | acquire_start | at least 14 codes | 14.5 | tt, start below | met |
 | hold_errors, hold_bits | 0 errors in at least 48 bits | 0 in 52 | all 8 runs, 20 and 800 mVpp | met |
 | hold_start | at most 2 codes | 0.94 | ss_hot, 20 mVpp | met |
-| interpolator_min_step | at least 1.5 deg | 5.09 | ss_cold | met, extracted |
+| interpolator_min_step | at least 1.5 deg | 5.14 | ss_cold | met, extracted |
 | interpolator_max_step | at most 10 deg | 6.28 | ss_hot | met, extracted |
 | interpolator_inl | at most 6 deg (stretch 3) | 1.27 | ff_cold | met, extracted, stretch met |
-| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.54 at tt (2.89 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.45 at tt (7.80 over every corner) | tt sample 1 (ss_hot sample 2) | met, extracted |
-| interpolator_inl_mismatch | at most 6 deg, 2 samples | 1.93 at tt (2.22 over every corner) | tt sample 1 (ss_cold sample 1) | met, extracted |
+| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.69 at tt (3.60 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.76 at tt (7.52 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_inl_mismatch | at most 6 deg, 2 samples | 2.17 at tt (2.65 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
 | extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.27 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
 | bias_startup | at most 2 us | 0 | every corner | met |
-| model_inl_agreement | at most 1.5 deg | 0.93 | ss_hot | met, model against extracted |
+| model_inl_agreement | at most 1.5 deg | 0.95 | ss_hot | met, model against extracted |
 | model_errors, model_bits (stretch) | 0 errors in at least 100,000 bits at 20 mVpp | 0 in 100,000 | every corner | met, model |
 | controller_bench, controller_bench_checks | 0 failures in at least 1,000 checks | 0 in 1,222 | logic | met |
 | controller_reset | no unknown output after reset | 0 | logic | met |
@@ -72,7 +72,7 @@ figure.
 | limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
 | limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
 | limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met |
-| interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 14.5 | ss_hot sample 1 | missed, pending |
+| interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 9.54 | ss_hot sample 2 | missed, pending |
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
@@ -82,9 +82,18 @@ meet the same limits.
 
 The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
 interpolator_duty, met at every corner and sample at its former 39 degrees, now holds what the
-sampling-phase budget leaves for it at ss_hot, 8.3 degrees, and misses it there (14.5 degrees, ss_hot
-sample 1), so it stands in signoff/pending. The budget's limiter-noise line is referred to the two 50 ohm
+sampling-phase budget leaves for it at ss_hot, 8.3 degrees, and misses it there (9.54 degrees, ss_hot
+sample 2), so it stands in signoff/pending. The budget's limiter-noise line is referred to the two 50 ohm
 sources rather than the pins and so counts the noise twice (design review D3-4), which is not yet mended.
+
+The demodulator's configuration simulates the interpolator's extraction with its parallel fingers merged
+(design notes, CI time), which gives every mismatch sample a new draw of the same statistics. In the new
+draw of ss_hot sample 1 the demod run counts 40 errors. Five bits among the first eleven were read wrong
+while the code still walked from reset, 17 codes down from its first turn at 41 ns to a second one at
+138 ns. The measurement takes the first turn as lock and the PRBS checker seeds itself from the first seven
+bits, so the five count as 40. Sample 2 receives the same stream after its eleventh bit without error. The
+row stands in signoff/pending until lock is measured as a receiver sees it and the data sample sits at the
+carrier's peak (design review D3-3 and D3-1).
 
 In every demod run the late tap was also read at 16 phases spread over one carrier period after each
 controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
@@ -129,12 +138,13 @@ run: INL and half the largest step, the worst of the corner's extracted sweeps w
 the limit cycle (half its span, rounded up, at that largest step), the timing quantization of the 4/9
 ratio, 7 sigma of the estimated noise, the limiter's 3-sigma duty-cycle error, the interpolator's
 duty-cycle error (half the worst code's for each of the edge and data clocks, so the worst code's whole
-figure) and the worst edge-to-data clock skew of the demod runs. With the runs of commit dc81941 named in this README (the sweeps of build/work/sw_all4, the model of
-build/work/model1 and the demod runs of build/work/whole3, the same runs that CI makes) the sums are 76.9,
-96.2, 79.2 and 69.9 degrees at tt, ss_hot, ss_cold and ff_cold of the 90 that a hard decision can lose:
-the budget is overdrawn by 6.2 degrees at ss_hot. Its largest items there are the limit cycle (31.2
-degrees, four codes at the largest step under mismatch), the noise estimate (30.6 degrees, which counts the
-noise twice, design review D3-4) and the interpolator's duty-cycle error (14.5 degrees). `make datasheet` writes doc/datasheet.md and its
+figure) and the worst edge-to-data clock skew of the demod runs. From the clean-clone CI run at dd138a3
+the sums are 75.7, 92.5, 78.5 and 69.9 degrees at tt, ss_hot, ss_cold and ff_cold of the 90 that a hard
+decision can lose: the budget is overdrawn by 2.5 degrees at ss_hot. Its largest items there are the noise
+estimate (30.6 degrees, which counts the noise twice, design review D3-4), the limit cycle (30.1 degrees,
+four codes at the largest step under mismatch) and the limiter's duty-cycle error (11.1 degrees). With
+Magic's netlist finger by finger (the runs of commit dc81941 named in this README) they were 76.9, 96.2,
+79.2 and 69.9 degrees. `make datasheet` writes doc/datasheet.md and its
 plots from the same folder.
 
 ## Controller
@@ -183,7 +193,8 @@ loads are single devices in mirrored places, not interdigitated.
 | area | 17,064 um2 (123.8 x 137.7 um) |
 | devices matched by LVS | 259, and 27 ports |
 | wiring capacitance (extraction, capacitance only) | 1,320 fF |
-| transistor fingers in the extracted netlist | 369, against 207 transistors in the schematic |
+| devices in the extracted netlist | 340 transistor fingers (318 without shorted dummies) and 29 resistors and capacitors, against 207 transistors in the schematic |
+| transistors in the merged netlist that the demodulator's configuration simulates | 207 |
 
 `make pi-layout` draws the cell and runs `signoff run signoff/interpolator.toml`: DRC in the kit's
 KLayout deck and in Magic, LVS, extraction and the 64-code sweep of the extracted netlist at every corner,
@@ -211,20 +222,23 @@ code 16, with balanced clocks, and sets code 0 before the clocks start.
 | corner and sample | INL (deg) | smallest step (deg) | largest step (deg) | duty-cycle error, worst code (deg) | third harmonic, summing node (%) |
 |---|---|---|---|---|---|
 | tt | 1.17 | 5.24 | 6.14 | 0.3 | 1.76 |
-| tt sample 1 | 1.93 | 4.84 | 6.45 | 7.3 | 1.77 |
-| tt sample 2 | 1.77 | 4.54 | 6.45 | 1.6 | 1.75 |
-| ss_hot | 1.06 | 5.19 | 6.27 | 0.5 | 1.54 |
-| ss_hot sample 1 | 2.16 | 3.28 | 7.18 | 14.5 | 1.55 |
-| ss_hot sample 2 | 2.19 | 2.89 | 7.80 | 3.5 | 1.54 |
-| ss_cold | 0.97 | 5.09 | 6.12 | 0.5 | 1.56 |
-| ss_cold sample 1 | 2.22 | 4.03 | 6.88 | 7.1 | 1.58 |
-| ss_cold sample 2 | 2.06 | 3.43 | 7.27 | 2.9 | 1.56 |
+| tt sample 1 | 1.90 | 4.79 | 6.49 | 1.3 | 1.76 |
+| tt sample 2 | 2.17 | 4.69 | 6.76 | 4.6 | 1.75 |
+| ss_hot | 1.03 | 5.24 | 6.28 | 0.5 | 1.54 |
+| ss_hot sample 1 | 2.48 | 3.68 | 7.00 | 4.0 | 1.54 |
+| ss_hot sample 2 | 2.65 | 3.60 | 7.52 | 9.5 | 1.54 |
+| ss_cold | 0.97 | 5.14 | 6.12 | 0.5 | 1.56 |
+| ss_cold sample 1 | 2.01 | 3.98 | 6.72 | 2.7 | 1.57 |
+| ss_cold sample 2 | 2.58 | 4.03 | 7.17 | 5.6 | 1.55 |
 | ff_cold | 1.27 | 5.14 | 6.10 | 0.2 | 2.03 |
-| ff_cold sample 1 | 1.92 | 4.94 | 6.45 | 3.7 | 2.05 |
-| ff_cold sample 2 | 1.89 | 4.84 | 6.35 | 1.3 | 2.02 |
+| ff_cold sample 1 | 1.52 | 5.04 | 6.20 | 1.1 | 2.04 |
+| ff_cold sample 2 | 2.34 | 4.89 | 6.52 | 2.6 | 2.02 |
 
-Run: `signoff sim signoff/seizecarrier.toml interpolator_sweep` at commit dc81941 (build/work/sw_all4),
-the same sweeps that CI runs. Before the change, CI's sweeps of the drawn cell at bf1f6db gave at ss_hot
+These are CI's own sweeps, from the clean-clone CI run at dd138a3, on the merged-finger netlist. On
+Magic's netlist finger by finger (`signoff sim signoff/seizecarrier.toml interpolator_sweep` at commit
+dc81941, build/work/sw_all4, other draws of the same statistics) the worst figures over every corner and
+sample were an INL of 2.22 degrees, steps of 2.89 to 7.80 degrees and a duty-cycle error of 14.5 degrees
+(ss_hot sample 1). Before the change, CI's sweeps of the drawn cell at bf1f6db gave at ss_hot
 an INL of 13.7 and 15.8 degrees, steps from -4.3 to 15.5 degrees and duty-cycle errors of 63.8 and 41.0
 degrees.
 
@@ -387,15 +401,17 @@ in signoff/, prints signoff/pending and runs the unit tests (`python3 -m pytest 
 writes the gm/ID tables to build/gmid.
 
 The plots are generated by `python3 -m seizecarrier.plots --runs DIR` and `make datasheet` from the run
-folders of a sign-off run; those in doc/ come from the clean-clone CI run at 60921a2, except
+folders of a sign-off run; those in doc/ come from the clean-clone CI run at dd138a3, except
 doc/interpolator_layout.png (layout/render.py) and doc/controller_layout.png (`make flow`).
 
 ## Simulation speed and CI time
 
-The whole demodulator holds 530 transistors on the schematic. With both interpolators extracted it holds
-758 transistor fingers (288 for each interpolator against 174 transistors in its schematic) and 2,054
-wiring capacitors. About three quarters of a whole-circuit run's analysis is device evaluation, and its
-steps are set by the breakpoints of the four clock pulses. The figures below are CPU seconds (user plus
+The whole demodulator holds 596 transistors on the schematic. With both interpolators extracted finger by
+finger it holds 818 transistor fingers (318 for each interpolator against its schematic's 207, with the
+shorted dummies dropped) and 2,196 wiring capacitors, and with the fingers merged (design notes, CI time) it
+holds the schematic's 596 transistors and the same capacitors. About three quarters of a whole-circuit
+run's analysis is device evaluation, and its steps are set by the breakpoints of the four clock pulses.
+The figures below are CPU seconds (user plus
 system) on this host, each run alone unless said otherwise, through `signoff sim`, which also extracts
 the interpolator (about 10 s).
 
@@ -404,20 +420,28 @@ the interpolator (about 10 s).
 | demod at tt, the first circuit's deck (commit a0598bb: SPARSE, trtol 1, 320 ns, schematic interpolators): the reference run | 276 |
 | demod at tt, the deck before this work (KLU, xtrtol 7, TMAX 20 ps, 230 ns), extracted interpolators, beside five short runs | 272 |
 | demod at tt, today's deck (TMAX 100 ps, 180 ns), extracted interpolators | 209 |
+| demod at tt, 180 ns, the coupled and parked interpolator, Magic's fingers then merged fingers, run side by side (build/work/merge) | 364, 272 |
+| interpolator_sweep at ss_cold, stepped in one transient, Magic's fingers then merged fingers, side by side (build/work/merge) | 400, 252 |
 | detector_sign, one sample at tt: TMAX 20 ps with alterparam, then TMAX 100 ps with alter | 28.9, 19.1 |
 | interpolator_sweep at ss_hot, extracted, its deck alone, each code its own transient run to 2.8 ns (an earlier deck; codes later ran to 4.2 ns, and are now stepped in one transient) | 63 |
 | demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
 
-The clean-clone `.ci/run` at 58be161 (empty HOME, ../shared beside it) took 44.5 minutes of wall time
-on 8 cores and 18,203 CPU seconds (303 CPU minutes, user plus system), and ended SIGNOFF PASS for the
-interpolator and SIGNOFF OPEN for the demodulator with every failure in signoff/pending, and 167 unit tests
-passed. The clean-clone run of bf1f6db, made right after it on the same host with the lock as it stood
-then, took 39.9 minutes and 16,932 CPU seconds (282 CPU minutes). The interpolator now
-holds 369 transistor fingers against 288, for the parked pairs, the coupling and the wider gain stage, so
-every whole-circuit run is dearer, and each sweep holds every code for a controller period. The run is past
-the project's 200 CPU minutes, as bf1f6db's run on the same day was, and on 2 cores it would take about
-150 minutes, past CI's 120. The pair is one back-to-back pair, so the 7.5% between them is within the
-spread of runs of the same work here. One demod run at tt alone, at c7722ce right after both (`signoff sim signoff/seizecarrier.toml demod --corner tt --samples 0 -j 1`, build/work/demod_alone, with the extraction), took 341 CPU seconds, so the new run took 53.4 times it and bf1f6db's 49.7 times. Earlier runs on this host are below.
+The clean-clone `.ci/run` at dd138a3 (empty HOME, ../shared beside it), with the merged fingers, took 34.9
+minutes of wall time on 8 cores and 13,792 CPU seconds (230 CPU minutes, user plus system), and ended
+SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the demodulator with every failure in
+signoff/pending, and 172 unit tests passed. The clean-clone run of bf1f6db, made right after it on the same
+host beside a copy of ../shared that holds bf1f6db's own limits, took 38.2 minutes and 16,353 CPU seconds
+(273 CPU minutes), so the new run took 84.3% of its CPU time. Both are past the project's 200 CPU minutes,
+and on 2 cores dd138a3's run would take about 115 minutes. Runs of the same work have varied by a third
+on this host, so one back-to-back pair gives the sign of the difference, not its size to within a few
+percent.
+
+The clean-clone run at 58be161, before the fingers were merged, took 44.5 minutes and 18,203 CPU seconds
+(303 CPU minutes), and bf1f6db's right after it 39.9 minutes and 16,932 CPU seconds. The coupled and
+parked interpolator holds 340 transistor fingers against 288, and each sweep holds every code for a
+controller period. One demod run at tt alone, at c7722ce (`signoff sim signoff/seizecarrier.toml demod
+--corner tt --samples 0 -j 1`, build/work/demod_alone, with the extraction), took 341 CPU seconds on
+Magic's netlist. Earlier runs on this host are below.
 
 `.ci/run` on a clean clone at 60921a2 (empty HOME, ../shared beside it) took 19.9 minutes of wall time on
 8 cores and 8,327 CPU seconds (139 CPU minutes, user plus system), 30.2 times the reference run above; it
