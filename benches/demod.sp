@@ -10,8 +10,6 @@ whole demodulator from reset at 50 mvpp
 .param preset_code = 0
 .param preset_until = 0
 .param reset_until = 20n
-* the latest lock at any corner and sample comes 58 ns into the run, so 180 ns leaves 75 bits
-.param stop = 180n
 
 * supplies, the demodulator alone on vdd_core
 vcore vdd_core 0 {vdd}
@@ -91,10 +89,6 @@ cwire_late late 0 10f
 xload_data controller_clock data 0 0 vdd vdd data_flop sky130_fd_sc_hd__dfxtp_1
 xload_late controller_clock late 0 0 vdd vdd late_flop sky130_fd_sc_hd__dfxtp_1
 
-.csparam stop_time = {stop}
-.csparam power_from = {stop - 100n}
-.csparam supply = {vdd}
-
 .control
 set num_threads=1
 * klu and the standard trtol, which the xspice devices would otherwise lower to 1, gave
@@ -104,12 +98,9 @@ option klu
 option xtrtol=7
 shell iverilog -g2012 -o bench_logic.vvp $ROOT/rtl/controller.sv $ROOT/rtl/controller_cosim.sv $ROOT/benches/prbs7.sv $ROOT/benches/bench_logic.sv
 save time data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock rf_p rf_n xdut.limited_p xdut.limited_n xdut.xdetector.clock_p xdut.xdetector.clock_n xdut.xdetector.edge_p xdut.xdetector.edge_n xdut.edge_clock_p xdut.edge_clock_n xdut.data_clock_p xdut.data_clock_n vdd vcore#branch
-tran 2p $&stop_time 0 100p
-meas tran core_current avg vcore#branch from=$&power_from to=$&stop_time
-let power_mw = -core_current * supply * 1000
-echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata demod.dat data late code_0 code_1 code_2 code_3 code_4 code_5 data_level bit_clock v(rf_p)-v(rf_n) v(xdut.limited_p)-v(xdut.limited_n) v(xdut.xdetector.clock_p)-v(xdut.xdetector.clock_n) v(xdut.xdetector.edge_p)-v(xdut.xdetector.edge_n) v(xdut.edge_clock_p)-v(xdut.edge_clock_n) v(xdut.data_clock_p)-v(xdut.data_clock_n)
+* seizecarrier.lockrun runs the transient in stretches, writes the table after each and
+* measures power over the last 100 ns
 .endc
 .end

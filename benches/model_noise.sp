@@ -31,9 +31,9 @@ xload_n4 latch_bias out_n latch_bias 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.1
 .control
 set num_threads=1
 
-* gain at the carrier
+* gain at the carrier from the pins, which see half the 1 v across the sources
 ac lin 1 1.4e9 1.4e9
-let gain = mag(v(out_p) - v(out_n))
+let gain = mag(v(out_p) - v(out_n)) / mag(v(rf_p) - v(rf_n))
 echo "gain = $&gain" > model_noise.txt
 destroy all
 

@@ -91,6 +91,44 @@ Lock value lost between points
    After ``reset`` each ``tran`` starts a new plot, so the lock vector of detector_sign vanished and
    every point read the same. The lock is carried in a ``set`` variable.
 
+Capture window under clock duty-cycle errors
+   detector_window runs detector_sign's circuit with both clocks' high times 9.54 degrees long,
+   then both short, the worst interpolator_duty that remains. Each data polarity then has one
+   DETFF3 half whose window is shorter by the whole error. Every capture is judged for each
+   polarity, and none reads the wrong sign at any corner, without mismatch or with two samples.
+   The window that remains is 31 degrees (62 ps) at ss_hot, about half the hand estimate of the
+   design review, because at 75 degrees from lock the data sample falls 15 degrees from a
+   crossing. DETFF2 then regenerates slowly, and SQ reaches DETFF3 through its buffer 152 ps after
+   the data clock, against 98 ps at 30 degrees. The data clock's buffer, which drives five pairs,
+   adds 11 ps of skew (build/work/detector of the detector work).
+
+Captures at phase flips
+   When every capture was judged, four captures at tt read the wrong sign 0.5 to 0.65 ns after a
+   phase flip. They had taken SI from the flip's own crossing, which the limiter delays by
+   0.21 ns. Captures within 1 ns after each flip at the pins are left out, and every point still
+   holds at least seven captures. With a 100 ps maximum step the window measured about 3 ps wider
+   than with 5 ps (64.7 against 61.9 ps at ss_hot) and gave the same signs, so the bench keeps
+   100 ps, which takes less than half the CPU time.
+
+Data sample before the peak at ss_hot
+   Without mismatch the hold runs at ss_hot sample the data 17 to 25 degrees before the carrier's
+   peak (median sampling phase 73.5 and 65.4 degrees at 20 and 800 mVpp), against 86 to 96 at the
+   other corners (clean-clone CI run at dd138a3). The interpolators keep 89.5 to 90.0 degrees
+   between the edge and data clocks at the detector's pins, and the data clock buffer adds 5 to 6
+   degrees, so the early sample is the edge clock's own lock, 22 to 30 degrees before the limited
+   carrier's crossing at ss_hot (7 at tt, within 3 at the cold corners). With the sign bench's
+   300 mV trapezoid clocks the detector's null lies within 3 degrees of the crossing at every
+   corner, for late_full and for the rising-crossing tap alone (build/work/null of the lock work,
+   offsets -50 to 20 degrees). With the code held open loop at ss_hot, phase 90, the late tap
+   reads late in every controller cycle with the edge clock 2 degrees after the crossing, and in
+   half of them only at 37 degrees before it. The interpolator's output there is 130 mV of
+   differential peak at code 0 and 99 mV at code 8, against 220 and 177 at tt and 282 and 264 at
+   ff_cold, because the summing node swings only 36 and 26 mV at ss_hot and the output stage is
+   not yet limiting, and the detector's clock buffers pass it at a gain of about 1.2. The latches'
+   clock pairs then steer only in part, and their decisions shift. The cure is a full clock swing
+   at the latches at every corner, from more gain after the summing node or a limiting clock
+   buffer. It is not made yet, and hold_sampling_phase stands in signoff/pending.
+
 Interpolator
 ------------
 
@@ -418,6 +456,14 @@ Gate drive alone missed the extracted INL
    offset with a clock feedthrough after the summing node, fitted to the eight drive runs, held
    those codes within 0.4 degrees but not the codes between them.
 
+Noise referred to the sources
+   benches/model_noise.sp drove 1 V across the two 50 ohm sources and took its gain from them,
+   but the pins see half of it, so the gain was half the pin gain (22.4 against limiter_gain's
+   33.15 dB, that is 45.5, at tt) and the input noise and the model's jitter were twice too large.
+   The gain is now taken from the pins. The model bench runs the limiter_gain deck as well and
+   prints the difference of the two gains, which the project's row model_noise_gain holds within
+   0.5 dB, so the factor of 2 (6 dB) cannot come back unseen.
+
 Limit cycle read through the overshoot
    The demod run's limit cycle at tt, read between the first and last reversal after lock, came
    out at 10 codes and 97 ns against the model's 7 codes and 80 ns, because the half cycle after the
@@ -520,6 +566,25 @@ Clock phase lost in a behavioural source
    the clocks came half a period late, and the lock moved by about 7 codes. The shift as a .param,
    named in the expression, gives the pulse source's waveform within 13 mV at the rounded corners.
    The trial was not taken (CI time).
+
+Lock taken at the code's first turn
+   After reset the controller's history holds zeros, so the code steps up for three cycles
+   whatever the carrier phase, and the demod measurement took that first turn as lock. In the
+   merged-finger draw of ss_hot sample 1 the code then walked 17 codes down to a second turn at
+   138 ns, five of the first eleven bits were read wrong on the way, and the PRBS checker, which
+   seeds itself from the first seven bits, counted 40 errors (clean-clone CI run at dd138a3). Lock
+   is now the first turn after which the code keeps within six codes of its mean for a whole limit
+   cycle (80 ns), the acquisition row's own test, and a later excursion beyond six codes fails the
+   run's lock_excursion_codes rather than moving the lock. The demod bench became a command bench
+   (seizecarrier.lockrun demod) that runs ngspice in pipe mode: the transient halts at 130 ns and
+   every 10 ns after, until 48 bits follow the lock, and at the latest at 255 ns, a lock 150 ns
+   after reset (the project's lock-time rows) and a whole limit cycle.
+
+Last bit read past the record
+   A bit was counted whenever its read time fell inside the record, but the data clock's sample
+   nearest its centre could lie past the end, and the sample before it was read. A synthetic
+   record cut every 100 ps after each data edge counted one error in some cuts. A bit now counts
+   only when the record holds that sample and the decision after it.
 
 CI time
    The clean-clone CI run of the first circuit took 47 times the CPU time of one demod run. KLU

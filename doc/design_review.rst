@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, from the requirements and the plan alone,
 by hand calculation and by working concrete cases through it. A second review of the plan added
 three cases (R2-1 to R2-3), a review of the first circuit five more (D2-1 to D2-5), and a review
-of the completed design nine more (D3-0 to D3-8), of which D3-0 and D3-2 are answered here. Each
+of the completed design nine more (D3-0 to D3-8). Each
 finding below gives the failing case, the fix, and the run that covers it. Status is that of the
 runs named in the README's table of results.
 
@@ -191,3 +191,60 @@ runs named in the README's table of results.
        sample 2 of the merged-finger netlist; 14.5 on Magic's fingers), met at its former 39 degrees. Tightened to the 8.3 degrees that the budget leaves
        at ss_hot, it is missed and stands in signoff/pending. ``make budget`` prints the line from
        CI's sweeps.
+   * - D3-1
+     - ss_hot, CI's two mismatch samples, carrier phases other than the 90 of every CI run: 4
+       errors while tracking at 270 (sample 1) and a data sample 47 degrees before the carrier's
+       peak at 0 (sample 2), on the cell before D3-0's fix.
+     - serious
+     - The demod runs of CI spread over carrier phases, set by corner and sample (ss_hot samples at
+       135 and 270 degrees, the other corners' at the ends, middle and quarters of a quadrant).
+       Every demod, acquisition and hold run prints its carrier phase and its median and 10th
+       percentile sampling phase. The early sample at ss_hot comes from the edge clock's lock, 22
+       to 30 degrees before the crossing, because the interpolator's output and the detector's
+       clock buffers leave the latches' clock pairs short of full swing there (design notes, data
+       sample before the peak at ss_hot). That fix is not made yet.
+     - demod rows over nine runs at eight carrier phases, and ss_hot at 0 and 315 degrees outside CI
+       (README). hold_sampling_phase (own row, 80 to 100 degrees) is missed at ss_hot and stands in
+       signoff/pending.
+   * - D3-3
+     - ss_hot, phase 135: the code turned three codes after reset and then walked about 20 codes;
+       the demod measurement took the first turn as lock and counted 39 to 48 errors.
+     - serious
+     - Lock is the first turn after which the code keeps within six codes of its mean for 80 ns,
+       and a later excursion beyond six codes fails the run's lock_excursion_codes. The demod run
+       goes on in stretches until 48 bits follow its lock (at most 255 ns), and prints its lock
+       time after reset, which two own rows hold to 150 ns.
+     - Unit tests of the lock measure: a false early turn, a limit cycle across 63 to 0, a lock
+       that slips and locks again, a record that never settles (the last two fail). The datasheet
+       gives the acquisition time from reset, worst over carrier phase at each corner.
+   * - D3-4
+     - benches/model_noise.sp drove 1 V across the two sources and took its gain from them; the
+       pins see half, so the noise and the model's jitter were twice too large.
+     - moderate
+     - The gain is taken from the pins. The model bench runs the limiter_gain deck as well and
+       prints the difference of the two gains.
+     - model_noise_gain (own row, at most 0.5 dB) fails on the factor of 2 (6 dB).
+   * - D3-5
+     - limiter_duty ran at tt only, with latch stand-ins whose gates sat on a fixed bias.
+     - moderate
+     - LIMITER_FIX
+     - LIMITER_STATUS
+   * - D3-6
+     - CI took 268 CPU minutes on the reviewing host against the project's 200.
+     - serious
+     - The sweep steps its codes in one transient, and the demodulator's configuration simulates
+       the interpolator with its fingers merged (design notes, CI time).
+     - README, CI time: CI_STATUS
+   * - D3-7
+     - ss_hot, phases 0 and 180: one error each, at the last bit of a 180 ns record.
+     - moderate
+     - A bit counts only when the record holds the data clock's sample nearest its centre and the
+       decision after it.
+     - Unit test: a record cut at every 100 ps after each data edge counts no error.
+   * - D3-8
+     - DETFF3's capture window under the clocks' duty-cycle errors, worked by hand at 29 degrees.
+     - to be shown
+     - detector_window runs the detector with both clocks' high times 9.54 degrees long and short,
+       and judges every capture for each data polarity.
+     - detector_window (own rows, every corner): no wrong sign; the window that remains is 31
+       degrees (62 ps) at ss_hot (design notes, capture window under clock duty-cycle errors).

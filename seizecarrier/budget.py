@@ -6,7 +6,6 @@ decision on BPSK keeps its sign while the sum of the phase errors below stays un
 
 import argparse
 import json
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,11 +51,28 @@ def worst_skew_deg(runs: Path, corner: str) -> tuple[float, str]:
     """Largest edge-to-data clock skew of the corner's demod runs, in degrees of carrier."""
     folders = corner_runs(runs / "demod", corner)
     try:
-        skews = {folder.name: spice.figure(folder / "post.log", "clock_skew_ps") for folder in folders}
+        skews = {folder.name: spice.figure(folder / "command.log", "clock_skew_ps") for folder in folders}
     except ValueError as error:
         raise BudgetError(str(error)) from None
     name = max(skews, key=lambda key: abs(skews[key]))
     return abs(skews[name]) * 1e-12 * model.CARRIER_HZ * 360.0, name
+
+
+def worst_excursion(runs: Path, corner: str) -> tuple[float, str]:
+    """Largest distance of the code from its locked mean over the corner's acquisition and hold
+    runs, in codes, with the run that gave it."""
+    excursions = {}
+    for bench in ("acquire", "hold"):
+        folders = sorted((runs / bench).glob(f"{corner}_*"))
+        if not folders:
+            raise BudgetError(f"{runs / bench}: no run at {corner}")
+        for folder in folders:
+            try:
+                excursions[f"{bench}/{folder.name}"] = spice.figure(folder / "command.log", "code_excursion")
+            except ValueError as error:
+                raise BudgetError(str(error)) from None
+    name = max(excursions, key=excursions.get)
+    return excursions[name], name
 
 
 def sweep_runs(runs: Path, corner: str) -> dict:
@@ -92,7 +108,7 @@ def corner_budget(runs: Path, corner: str) -> list[Item]:
     inl, inl_run = worst["inl_deg"]
     largest_step, step_run = worst["max_step_deg"]
     duty, duty_run = worst["load_duty_error_deg"]
-    excursion_codes = math.ceil(record["limit_cycle_span_codes"] / 2)
+    excursion_codes, excursion_run = worst_excursion(runs, corner)
     skew, skew_run = worst_skew_deg(runs, corner)
     centre, edge = timing_quantization()
     # the sample is never nearer an edge than half a phase flip, so the ratio costs no phase
@@ -101,8 +117,8 @@ def corner_budget(runs: Path, corner: str) -> list[Item]:
     return [
         Item("INL", inl, f"{inl_run}, extracted"),
         Item("step, half the largest", largest_step / 2, f"{step_run}, extracted"),
-        Item(f"limit cycle, {excursion_codes} codes at the largest step", excursion_codes * largest_step,
-             f"{model_run} loop, {step_run}"),
+        Item(f"limit cycle, {excursion_codes:.2f} codes at the largest step", excursion_codes * largest_step,
+             f"{excursion_run}, {step_run}"),
         Item(f"timing quantization ({centre * 1e12:.0f} ps from the centre, {edge * 1e12:.0f} ps from an edge)",
              quantization, "4/9 ratio, model timing"),
         Item(f"limiter noise, {NOISE_SIGMAS:.0f} sigma (estimate from .noise)", NOISE_SIGMAS * record["jitter_deg"],

@@ -173,14 +173,40 @@ def model_section(spec_folder: Path) -> str:
                             "jitter at 20 mVpp, rms (deg)", "duty-cycle error, 3 sigma (deg)",
                             "model errors at 20 mVpp"), lines)
     tt = json.loads((spec_folder / "model" / "tt" / "model.json").read_text())
-    demod_log = spec_folder / "demod" / "tt" / "post.log"
-    transistor = {name: spice.figure(demod_log, name) for name in ("limit_cycle_span_codes", "limit_cycle_period_ns")}
+    hold_log = spec_folder / "hold" / "tt_input_vpp_0.02" / "command.log"
+    transistor = {name: spice.figure(hold_log, name) for name in ("limit_cycle_span_codes", "limit_cycle_period_ns")}
     cycle = markdown_table(("limit cycle at tt", "span (codes)", "period (ns)"), [
         ("model loop", f"{tt['limit_cycle_span_codes']:.0f}", f"{tt['limit_cycle_period_ns']:.1f}"),
-        ("transistors, demod run", f"{transistor['limit_cycle_span_codes']:.0f}",
+        ("transistors, hold run at 20 mVpp", f"{transistor['limit_cycle_span_codes']:.0f}",
          f"{transistor['limit_cycle_period_ns']:.1f}"),
     ])
     return table + "\n\n" + cycle
+
+
+def acquisition_section(spec_folder: Path) -> str:
+    """Every demod run from reset: its carrier phase, lock time and sampling phase, and the worst
+    lock time of each corner."""
+    runs = sorted((spec_folder / "demod").glob("*/command.log"))
+    if not runs:
+        raise DatasheetError(f"{spec_folder / 'demod'}: no demod run")
+    names = ("carrier_phase_deg", "lock_time_ns", "lock_code", "bits", "errors", "sampling_phase_deg",
+             "sampling_phase_low_deg")
+    lines, worst = [], {}
+    for log in runs:
+        figures = {name: spice.figure(log, name) for name in names}
+        run = log.parent.name
+        corner = run.split("_sample_")[0]
+        if figures["lock_time_ns"] > worst.get(corner, (0.0, ""))[0]:
+            worst[corner] = (figures["lock_time_ns"], run)
+        lines.append((run.replace("_sample_", " sample "), f"{figures['carrier_phase_deg']:g}",
+                      f"{figures['lock_time_ns']:.1f}", f"{figures['lock_code']:.2f}",
+                      f"{figures['errors']:.0f} in {figures['bits']:.0f}",
+                      f"{figures['sampling_phase_deg']:.1f} ({figures['sampling_phase_low_deg']:.1f})"))
+    table = markdown_table(("run", "carrier phase (deg)", "lock after reset (ns)", "lock code",
+                            "errors after lock", "sampling phase, median (10th percentile) (deg)"), lines)
+    summary = markdown_table(("corner", "acquisition from reset, worst over carrier phase (ns)", "run"),
+                             [(corner, f"{value:.1f}", f"demod/{run}") for corner, (value, run) in sorted(worst.items())])
+    return table + "\n\n" + summary
 
 
 def lock_plot(spec_folder: Path, output: Path) -> None:
@@ -270,6 +296,12 @@ def write(run: Path, output: Path, name: str) -> str:
         "taken over the corners and samples that the row runs. Whole-circuit rows simulate the extracted "
         "interpolators with the other blocks as schematics and estimated wire loads.",
         row_table(spec_folder),
+        "## Acquisition from reset",
+        "Each demod run starts from reset at 50 mVpp, at a carrier phase set by its corner and mismatch "
+        "sample. Lock is the first turn of the code after which it keeps within six codes of its mean for "
+        "80 ns, and errors are counted over the bits after it. The sampling phase is the data clock's "
+        "crossing after the limited carrier's, in degrees (90 is the carrier's peak).",
+        acquisition_section(spec_folder),
         "## Sampling-phase budget",
         "The data sample sits 90 degrees after the rising crossing that the loop tracks. The noise line is "
         "an estimate: ngspice has no periodic noise analysis, so the limiter's output noise from .noise, "

@@ -1,14 +1,11 @@
-"""Errors, lock and code of a whole-demodulator run, read from the table that its deck writes."""
+"""Bits, code and clock timing of a whole-demodulator run, read from the table that its deck writes."""
 
-import argparse
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from seizecarrier import lock, prbs, waves
+from seizecarrier import waves
 
 CARRIER = 1.4e9
 PERIOD = 1 / CARRIER
@@ -184,56 +181,12 @@ def received_bits(record: Record, start: float, end: float) -> tuple[np.ndarray,
         centre = edge + launch + BIT_PERIOD / 2 + limiter_delay
         if centre < start:
             continue
+        # a bit counts only once its sample and the decision after it are both in the record
+        if centre + PERIOD / 2 > samples[-1]:
+            break
         nearest = samples[np.argmin(np.abs(samples - centre))]
         read = nearest + latency + PERIOD / 2
         if read > end or read > record.time[-1]:
             break
         bits.append(int(waves.sample(record.time, record.data, read) > vdd / 2))
     return np.array(bits, dtype=int), limiter_delay, latency
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", type=Path,
-                        default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "demod.dat")
-    parser.add_argument("--settle", type=float, default=SETTLED, help="end of reset and settling (s)")
-    args = parser.parse_args(argv)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        record = read_record(args.table, vdd)
-        if unknown_code(record, args.settle):
-            raise ValueError("the controller's code reads x")
-        found = lock.find_lock(record.time, record.code)
-        bits, limiter_delay, latency = received_bits(record, found.reversal_time, record.time[-1])
-        count = prbs.count_errors(bits)
-        spread, cycles = late_phase_spread(record, args.settle)
-        timing = clock_timing(record, found.reversal_time)
-    except (OSError, ValueError) as error:
-        print(f"demod: {error}", file=sys.stderr)
-        return 1
-    print(f"lock_time_ns = {found.reversal_time * 1e9:.2f}")
-    print(f"lock_code = {found.mean % 64:.2f}")
-    # no row judges the limit cycle, so a run too short for one still gives its other figures
-    try:
-        span, period = lock.limit_cycle(record.time, record.code, found.reversal_time)
-        print(f"limit_cycle_span_codes = {span:.0f}")
-        print(f"limit_cycle_period_ns = {period * 1e9:.1f}")
-    except ValueError as error:
-        print(f"demod: limit cycle not measured: {error}", file=sys.stderr)
-    print(f"limiter_delay_ps = {limiter_delay * 1e12:.1f}")
-    print(f"bits = {count.bits}")
-    print(f"errors = {count.errors}")
-    print(f"late_phase_disagreements = {spread}")
-    print(f"late_cycles_read = {cycles}")
-    print(f"edge_buffer_delay_ps = {timing.edge_delay * 1e12:.1f}")
-    print(f"data_buffer_delay_ps = {timing.data_delay * 1e12:.1f}")
-    print(f"clock_skew_ps = {(timing.data_delay - timing.edge_delay) * 1e12:.1f}")
-    low, middle, high = np.percentile(timing.sampling_phases, [10, 50, 90])
-    print(f"sampling_phase_deg = {middle:.1f}")
-    print(f"sampling_phase_low_deg = {low:.1f}")
-    print(f"sampling_phase_high_deg = {high:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

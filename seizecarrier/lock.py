@@ -6,6 +6,21 @@ import numpy as np
 
 CODES = 64
 LIMIT_CYCLE = 80e-9
+# the acquisition row's test of a lock: the code keeps within six codes of its mean
+BAND = 6.0
+
+
+class NoLock(ValueError):
+    """The record ends before any turn has been followed by a whole limit cycle inside the band."""
+
+
+class LockLost(ValueError):
+    """The code left the band after its lock; carries that lock and the largest distance from it."""
+
+    def __init__(self, message: str, lock: "Lock", excursion: float):
+        super().__init__(message)
+        self.lock = lock
+        self.excursion = excursion
 
 
 def unwrap(codes) -> np.ndarray:
@@ -63,6 +78,45 @@ def find_lock(times, codes, cycle: float = LIMIT_CYCLE) -> Lock:
                 mean=time_average(step_times, values, start, end))
 
 
+def receiver_lock(times, codes, after: float, band: float = BAND, cycle: float = LIMIT_CYCLE) -> Lock:
+    """Lock as a receiver sees it: the first turn after `after` from which the code stays within
+    band codes of its mean for a whole limit cycle.
+
+    A turn that the code leaves within the cycle (the steps up after reset, or a turn on the way
+    to the lock) is passed over. Once locked, a later excursion beyond the band fails the run
+    rather than moving the lock.
+    """
+    step_times, values = steps_of(times, codes)
+    record_end = float(np.asarray(times)[-1])
+    directions = np.sign(np.diff(values))
+    turns = [index for index in range(1, directions.size)
+             if directions[index] != directions[index - 1] and step_times[index] >= after]
+    for index in turns:
+        start = float(step_times[index])
+        end = start + cycle
+        if end > record_end:
+            break
+        mean, worst = excursion(times, codes, start, end)
+        if worst > band:
+            continue
+        found = Lock(reversal_time=start, end_time=end, mean=mean)
+        _, later = excursion_from(step_times, values, mean, start, record_end)
+        if later > band:
+            raise LockLost(f"the code locked at {start * 1e9:.1f} ns near {mean % CODES:.1f} and later "
+                           f"went {later:.1f} codes from it", found, later)
+        return found
+    raise NoLock(f"no turn before {(record_end - cycle) * 1e9:.1f} ns keeps the code within {band:g} codes "
+                 f"of its mean for {cycle * 1e9:.0f} ns")
+
+
+def excursion_from(step_times, values, mean: float, start: float, end: float) -> tuple[float, float]:
+    """The given mean and the largest distance of the code from it between two times."""
+    inside = (step_times >= start) & (step_times < end)
+    held = values[np.searchsorted(step_times, start, side="right") - 1]
+    visited = np.append(values[inside], held)
+    return mean, float(np.max(np.abs(visited - mean)))
+
+
 def time_average(step_times, values, start: float, end: float) -> float:
     """Average of a piecewise-constant record between two times."""
     if end <= start:
@@ -75,11 +129,7 @@ def time_average(step_times, values, start: float, end: float) -> float:
 def excursion(times, codes, start: float, end: float) -> tuple[float, float]:
     """Mean of the code over a window and the largest distance of the code from it."""
     step_times, values = steps_of(times, codes)
-    mean = time_average(step_times, values, start, end)
-    inside = (step_times >= start) & (step_times < end)
-    held = values[np.searchsorted(step_times, start, side="right") - 1]
-    visited = np.append(values[inside], held)
-    return mean, float(np.max(np.abs(visited - mean)))
+    return excursion_from(step_times, values, time_average(step_times, values, start, end), start, end)
 
 
 def settled_lock(times, codes, settled: float, start: float, band: float = 4.0) -> float:

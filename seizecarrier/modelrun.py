@@ -79,6 +79,14 @@ def read_drive(path: Path, code: int) -> model.DriveRun:
                           model.phasors(times, summing, end) / turn, delay)
 
 
+def pin_gain_db(log: Path) -> float:
+    """The gain at the carrier that the limiter_gain deck measures from the pins."""
+    found = re.findall(r"^gain_db\s+=\s+(\S+)", log.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"{log}: gain_db measured {len(found)} times, not once")
+    return float(found[0])
+
+
 def figures(folder: Path) -> dict:
     """Block runs, the extracted sweep and the model's figures at the corner."""
     currents = read_units(simulate("model_units", folder) / "model_units.txt")
@@ -89,7 +97,10 @@ def figures(folder: Path) -> dict:
     measured, _, _ = sweep.parse_sweep(simulate("interpolator_sweep", folder) / sweep.SWEEP_FILE)
 
     noise = simulate("model_noise", folder) / "model_noise.txt"
-    input_noise_v = spice.figure(noise, "output_noise_v") / spice.figure(noise, "gain")
+    noise_gain = spice.figure(noise, "gain")
+    input_noise_v = spice.figure(noise, "output_noise_v") / noise_gain
+    # the noise is referred to the pins, so its gain must be limiter_gain's own
+    gain_db = pin_gain_db(simulate("limiter_gain", folder) / "run.log")
 
     duty = []
     for seed in DUTY_SEEDS:
@@ -123,6 +134,7 @@ def figures(folder: Path) -> dict:
         "min_step_deg": min(sweep.steps(phases)),
         "unit_current_ratio": float(currents.max() / currents.min()),
         "input_noise_uv": input_noise_v * 1e6,
+        "noise_gain_error_db": abs(20 * np.log10(noise_gain) - gain_db),
         "jitter_deg": detector.jitter_deg,
         "duty_three_sigma_deg": detector.duty_deg,
         "limit_cycle_span_codes": float(max(spans)),

@@ -45,3 +45,70 @@ def figure(path: Path, name: str) -> float:
     if not math.isfinite(value):
         raise ValueError(f"{path}: {name} = {found[0]}")
     return value
+
+
+class Session:
+    """ngspice in pipe mode on one deck, so that a transient can halt, be read and go on."""
+
+    DONE = "@@ done"
+
+    def __init__(self, folder: Path, text: str):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        self.folder = folder
+        self.log = open(folder / "run.log", "w")
+        environment = dict(os.environ, ROOT=str(ROOT))
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def send(self, command: str) -> str:
+        """Runs one command and returns what ngspice printed for it."""
+        # the marker is split in the command, so only ngspice's echo of it matches
+        self.process.stdin.write(f"{command}\necho {self.DONE}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip().endswith(self.DONE) and "echo" not in line:
+                break
+            lines.append(line)
+        else:
+            raise RuntimeError(f"ngspice stopped during '{command}' in {self.folder}, see run.log")
+        text = "".join(lines)
+        if FAILED.search(text.replace("simulation interrupted", "")):
+            raise RuntimeError(f"ngspice failed at '{command}' in {self.folder}, see run.log")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def run_until(folder: Path, text: str, transient: str, first: float, longest: float, step: float,
+              write: str, enough, finish=lambda reached: ()) -> tuple[float, str]:
+    """Runs a transient in stretches: it halts at `first`, writes its table, and goes on by `step`
+    until enough(folder) is true or the run reaches `longest`. `transient` is the tran command with
+    {stop} for its end, and the deck's .control must hold no analysis. Returns the time reached
+    and what the commands that finish(time reached) gives printed."""
+    session = Session(folder, text)
+    try:
+        stop = min(first, longest)
+        session.send(f"stop when time > {stop:.6g}")
+        session.send(transient.format(stop=f"{longest:.6g}"))
+        while True:
+            session.send(write)
+            if stop >= longest or enough(folder):
+                break
+            stop = min(stop + step, longest)
+            session.send("delete all")
+            session.send(f"stop when time > {stop:.6g}")
+            session.send("resume")
+        printed = "".join(session.send(command) for command in finish(stop))
+    finally:
+        session.close()
+    if session.process.returncode not in (0, None):
+        raise RuntimeError(f"ngspice exited with {session.process.returncode} in {folder}, see run.log")
+    return stop, printed

@@ -13,7 +13,7 @@ def write_skews(folder, skews):
     for name, skew in skews.items():
         run = folder / "demod" / name
         run.mkdir(parents=True)
-        (run / "post.log").write_text(f"lock_code = 3.2\nclock_skew_ps = {skew}\n")
+        (run / "command.log").write_text(f"lock_code = 3.2\nclock_skew_ps = {skew}\n")
 
 
 @pytest.mark.parametrize("skews", [{"tt_sample_1": 9.9, "tt_sample_2": 17.0},
@@ -89,3 +89,23 @@ def test_missing_or_garbled_sweep_fails(tmp_path):
     (folder / "interpolator_sweep.txt").write_text(text)
     with pytest.raises(sweep.SweepError):
         budget.worst_sweep(tmp_path, "tt")
+
+
+def write_excursions(folder, excursions):
+    for name, value in excursions.items():
+        run = folder / name
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"lock_code = 3.2\ncode_excursion = {value}\n")
+
+
+def test_limit_cycle_is_the_largest_excursion_of_acquisition_and_hold(tmp_path):
+    write_excursions(tmp_path, {"acquire/ss_hot_start_side_-1": 4.2, "acquire/ss_hot_start_side_1": 3.1,
+                                "hold/ss_hot_input_vpp_0.02": 5.85, "hold/ss_hot_input_vpp_0.8": 2.0,
+                                "hold/ss_cold_input_vpp_0.02": 9.0})
+    assert budget.worst_excursion(tmp_path, "ss_hot") == (5.85, "hold/ss_hot_input_vpp_0.02")
+
+
+def test_limit_cycle_needs_both_benches(tmp_path):
+    write_excursions(tmp_path, {"acquire/tt_start_side_1": 3.0})
+    with pytest.raises(budget.BudgetError):
+        budget.worst_excursion(tmp_path, "tt")

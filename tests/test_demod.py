@@ -1,7 +1,9 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from seizecarrier import demod, prbs
+from seizecarrier import demod, prbs, waves
 from seizecarrier.demod import BIT_PERIOD, PERIOD
 
 VDD = 1.8
@@ -98,7 +100,6 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     garbled.write_text("time data\n0 1\n1e-12 x\n")
     with pytest.raises(ValueError):
         demod.read_record(garbled, VDD)
-    assert demod.main([str(tmp_path / "none.dat")]) == 1
 
 
 def test_late_phase_spread_counts_a_glitch():
@@ -140,3 +141,20 @@ def test_clock_timing_fails_without_edges():
     stopped = demod.Record(**{**record.__dict__, "edge_clock": np.zeros(record.time.size)})
     with pytest.raises(ValueError):
         demod.clock_timing(stopped, 5e-9)
+
+
+def cut(record, end):
+    keep = record.time <= end
+    return demod.Record(**{field.name: value[keep] if isinstance(value, np.ndarray) else value
+                           for field in dataclasses.fields(record)
+                           for value in [getattr(record, field.name)]})
+
+
+def test_a_record_cut_after_a_data_edge_counts_no_unsettled_bit():
+    record = synthetic(length=80e-9)
+    edges = waves.crossings(record.time, record.data, VDD / 2)
+    for edge in edges[edges > 40e-9]:
+        for after in np.arange(1e-12, BIT_PERIOD, 100e-12):
+            short = cut(record, edge + after)
+            bits, _, _ = demod.received_bits(short, 10e-9, short.time[-1])
+            assert prbs.count_errors(bits).errors == 0, f"cut at {(edge + after) * 1e9:.3f} ns"

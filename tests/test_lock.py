@@ -106,3 +106,54 @@ def test_limit_cycle_without_reversals_fails():
     codes = [code % 64 for code in range(40)]
     with pytest.raises(ValueError):
         lock.limit_cycle([index * period for index in range(40)], codes, 0.0)
+
+
+def reset_steps(start):
+    """The three codes up that the controller steps after reset, whatever the phase."""
+    return [start, start + 1, start + 2, start + 3]
+
+
+def test_receiver_lock_passes_over_a_false_early_turn():
+    path = reset_steps(20) + list(range(22, 6, -1)) + limit_cycle(6, 3)
+    times, codes = record(path)
+    found = lock.receiver_lock(times, codes, after=0.0)
+    assert found.reversal_time == pytest.approx(times[path.index(6, 4)], abs=CYCLE)
+    assert found.mean == pytest.approx(5.5, abs=0.01)
+    assert find_lock(times, codes).reversal_time < found.reversal_time
+
+
+def test_receiver_lock_of_a_limit_cycle_across_63_to_0():
+    times, codes = record(reset_steps(44) + list(range(48, 62)) + limit_cycle(62, 3))
+    found = lock.receiver_lock(times, codes, after=0.0)
+    assert found.mean % 64 == pytest.approx(61.5, abs=0.01)
+
+
+def test_receiver_lock_fails_on_a_slip_and_relock():
+    path = reset_steps(20) + list(range(22, 10, -1)) + limit_cycle(10, 2) + list(range(10, 0, -1))
+    path += limit_cycle(0, 2)
+    times, codes = record(path)
+    with pytest.raises(lock.LockLost):
+        lock.receiver_lock(times, codes, after=0.0)
+
+
+def test_receiver_lock_fails_on_a_record_that_never_settles():
+    wide = [0, 2, 4, 6, 8, 10, 12, 14, 12, 10, 8, 6, 4, 2]
+    times, codes = record(reset_steps(20) + [30 + step for step in wide * 4])
+    with pytest.raises(lock.NoLock):
+        lock.receiver_lock(times, codes, after=0.0)
+
+
+def test_receiver_lock_needs_a_whole_cycle_after_the_turn():
+    path = reset_steps(20) + list(range(22, 10, -1)) + limit_cycle(10, 1)[:10]
+    times, codes = record(path)
+    with pytest.raises(lock.NoLock):
+        lock.receiver_lock(times, codes, after=0.0)
+
+
+def test_a_lost_lock_carries_the_lock_and_its_excursion():
+    path = reset_steps(20) + list(range(22, 10, -1)) + limit_cycle(10, 2) + list(range(10, 0, -1))
+    times, codes = record(path + limit_cycle(0, 2))
+    with pytest.raises(lock.LockLost) as lost:
+        lock.receiver_lock(times, codes, after=0.0)
+    assert lost.value.lock.mean == pytest.approx(9.5, abs=0.01)
+    assert lost.value.excursion == pytest.approx(13.5, abs=0.01)

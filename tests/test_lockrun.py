@@ -51,3 +51,21 @@ def test_restart_only_outside_the_accepted_distance(monkeypatch, tmp_path, mode,
         assert calls[1] == lockrun.start_code(mode, 1, 20.5, lockrun.RESTART_DISTANCE)
         if mode == "acquire":
             assert lock.start_offset(calls[1], 20.5) >= 15.75
+
+
+@pytest.mark.parametrize("switch, seed, expected", [("0", "1", 0), ("1", "1", 1), ("1", "2", 2)])
+def test_sample_follows_the_headers_mismatch_switch(monkeypatch, tmp_path, switch, seed, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss_hot\n.param MC_MM_SWITCH={switch}\n.option seed={seed}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert lockrun.sample() == expected
+
+
+def test_every_corner_and_sample_has_a_carrier_phase_and_the_samples_spread():
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        phases = [lockrun.CARRIER_PHASES[(corner, sample)] for sample in (0, 1, 2)]
+        assert len(set(phases)) == 3
+    # within a quadrant of lock: its ends (0), middle (8) and the quarters between
+    places = {round((phase - 90) / 5.625) % 16 for phase in lockrun.CARRIER_PHASES.values()}
+    assert {0, 4, 8, 12} <= places

@@ -309,62 +309,43 @@ signoff/seizecarrier.toml demod --corner ss_hot --samples 6 --seed 7` at dc81941
 One draw of six counts 42 errors. In every run the code turns three codes after reset and then walks
 about 14 codes to its lock, and the measurement counts bits from that first turn. In the failing draw the
 walk went four codes further (to code 48) and the data clock buffer was 36.4 ps slower than the edge
-buffer, so the data sample came within 21.5 degrees of a zero crossing during the walk. Both causes, the
-lock taken at the first turn and the data sample's place, belong to the next piece of work (design review
-D3-1 and D3-3).
+buffer, so the data sample came within 21.5 degrees of a zero crossing during the walk. Lock is now
+measured as a receiver sees it (whole demodulator from reset, below); the data sample's place at ss_hot
+is not yet mended (design review D3-1).
 
-## Clock timing inside the detector
+## Whole demodulator from reset at every carrier phase
 
-Every demod run prints the delay of the detector's two clock buffers from their pins to the clock pairs,
-their skew (data minus edge), and the phase of the data clock after each crossing of the limited carrier
-from lock to the end of the run (90 degrees is the carrier's peak). The edge clock drives three clock
-pairs and the data clock five. Figures from the demod runs of `make corners` (below), extracted
-interpolators.
+A receiver sees any carrier phase against its clocks, so every demod run of CI starts from reset at a
+carrier phase set by its corner and mismatch sample (seizecarrier/lockrun.py), chosen so that the locks
+fall at the ends, the middle and the quarters of a quadrant: 90 degrees without mismatch at every corner,
+22.5 and 157.5 at tt, 135 and 270 at ss_hot, 0 and 225 at ss_cold, 337.5 and 202.5 at ff_cold. Lock is
+the first turn of the code after which it keeps within six codes of its mean for 80 ns, and a run goes
+on until 48 bits follow its lock. Every run also prints the detector's clock timing: the delay of the
+two clock buffers from their pins to the clock pairs, their skew (data minus edge), and the phase of the
+data clock after each crossing of the limited carrier from lock to the end of the run (90 degrees is the
+carrier's peak).
 
-| corner and sample | edge buffer (ps) | data buffer (ps) | skew (ps) | sampling phase, median (deg) | 10th to 90th percentile (deg) |
+CI_DEMOD_TABLE
+
+The phases of the design review's table that had failed, run once outside CI at ss_hot with CI's two
+draws and without mismatch (`signoff sim signoff/seizecarrier.toml demod --corner ss_hot --samples 2 --at
+carrier_phase=0,315`, build/work/phases_extra of the lock work):
+
+| run | lock after reset (ns) | lock code | errors after lock | sampling phase, median (10th percentile) (deg) | skew (ps) |
 |---|---|---|---|---|---|
-| tt (no mismatch) | 35.7 | 46.6 | 10.9 | 85.5 | 68.1 to 108.7 |
-| tt sample 1 | 38.7 | 41.3 | 2.6 | 90.3 | 68.3 to 109.9 |
-| tt sample 2 | 37.2 | 44.1 | 6.9 | 90.1 | 73.9 to 113.0 |
-| ss_hot sample 1 | 47.0 | 43.4 | -3.6 | 56.0 | 27.0 to 106.9 |
-| ss_hot sample 2 | 45.0 | 50.3 | 5.3 | 64.2 | 36.9 to 112.9 |
-| ss_cold sample 1 | 42.6 | 46.5 | 4.0 | 94.4 | 76.7 to 117.6 |
-| ss_cold sample 2 | 41.1 | 49.3 | 8.2 | 96.8 | 78.1 to 116.8 |
-| ff_cold sample 1 | 30.2 | 34.8 | 4.5 | 90.8 | 77.5 to 108.4 |
-| ff_cold sample 2 | 29.2 | 36.0 | 6.9 | 89.9 | 75.6 to 106.3 |
+| ss_hot, phase 0 | 61.2 | 8.50 | 0 in 55 | 63.4 (47.2) | 12.6 |
+| ss_hot, phase 0, sample 1 | 61.2 | 8.50 | 0 in 55 | 65.3 (46.2) | -6.0 |
+| ss_hot, phase 0, sample 2 | 66.9 | 10.21 | 0 in 51 | 69.1 (57.9) | 8.4 |
+| ss_hot, phase 315 | 129.8 | 49.50 | 0 in 49 | 67.4 (51.0) | 12.5 |
+| ss_hot, phase 315, sample 1 | no lock within 255 ns | | | | |
+| ss_hot, phase 315, sample 2 | 135.5 | 50.50 | 0 in 53 | 72.5 (52.2) | 9.0 |
 
-The skew between the buffers is -3.6 to 10.9 ps. At ss_hot the code first turns three codes after reset
-and then walks about 14 codes down to its lock near code 53, which it reaches near 130 ns; the demod
-measurement takes the first turn as lock (design review D3-3, not yet mended), so the ss_hot figures
-above include that walk, and the data sample passes within 27 degrees of a zero crossing during it. At the
-other corners the lock lies within three codes of the reset code and the median sampling phase is within
-5 degrees of the peak.
-
-## Whole demodulator at every corner
-
-`make corners` runs the demod bench at every corner with its fixed-seed mismatch samples, as the sign-off
-run does, and prints lock time, errors and bits for each run.
-
-| corner and sample | lock time (ns) | lock code | bits | errors | power (mW) |
-|---|---|---|---|---|---|
-| tt (no mismatch) | 46.9 | 63.36 | 82 | 0 | 43.4 |
-| tt sample 1 | 46.9 | 63.36 | 82 | 0 | 42.8 |
-| tt sample 2 | 52.6 | 0.93 | 79 | 0 | 44.1 |
-| ss_hot sample 1 | 35.5 | 60.50 | 89 | 0 | 35.3 |
-| ss_hot sample 2 | 41.2 | 61.50 | 86 | 0 | 36.3 |
-| ss_cold sample 1 | 41.2 | 62.36 | 86 | 0 | 36.0 |
-| ss_cold sample 2 | 41.2 | 62.93 | 86 | 0 | 37.4 |
-| ff_cold sample 1 | 64.1 | 4.50 | 71 | 0 | 52.9 |
-| ff_cold sample 2 | 64.1 | 4.50 | 71 | 0 | 54.7 |
-
-Run: `signoff sim signoff/seizecarrier.toml demod acquire hold` at commit dc81941 on this host
-(build/work/whole3), whose demod runs are those of `make corners`, extracted interpolators. Lock time and
-lock code are those of the first turn of the code, which at ss_hot is not yet the lock (above). The
-acquisition and hold runs of the same command found the locks that signoff/seizecarrier.toml now predicts
-(acquisition: 63.5 and 0.4 at tt, 56.0 and 56.3 at ss_hot, 62.3 and 61.5 at ss_cold, 4.5 and 5.4 at
-ff_cold), met every acquisition and hold row, and restarted four of 16 runs from the stale predictions of
-the former cell. The 25 whole-circuit runs and four restarts took 10,688 CPU seconds and 33 minutes on 7 of
-8 cores, with other runs beside them.
+At phase 315, sample 1, the code went up to code 7 after reset, the wrong way, and then walked 25 codes
+down to its first lasting turn at 201 ns, 181 ns after reset, past the 150 ns that the lock-time rows
+allow. At one code a controller period a start on the wrong side of the detector's unstable point
+costs up to about 180 ns, so this case stands in signoff/pending. Every other run locks within 150 ns
+and counts no error after its lock. At ss_hot the data clock samples 17 to 27 degrees before the peak
+at every phase (design notes, data sample before the peak at ss_hot).
 
 ## Crossed corners
 
@@ -391,8 +372,9 @@ bias_startup at commit 196e3c3, the others at a102112, with the interpolator sti
 
 ## Use
 
-`make typ` runs the whole demodulator from reset at 1.8 V and 27 C, 50 mVpp, and prints the lock time (the
-first reversal of the code) and the errors against PRBS 2^7-1. `make corners`, `make crossed` and
+`make typ` runs the whole demodulator from reset at 1.8 V and 27 C, 50 mVpp, carrier phase 90 degrees, and
+prints the lock time after reset (the first turn of the code after which it keeps within six codes of its
+mean for 80 ns) and the errors against PRBS 2^7-1 over the bits after lock. `make corners`, `make crossed` and
 `make pi-layout` are described above, `make model`, `make budget` and `make datasheet` under the model.
 `make controller` runs the controller's testbench and reset test, and `make flow` the OpenROAD flow, which
 also redraws doc/controller_layout.png. `make check` is the test command that CI runs: it builds the gm/ID
