@@ -100,7 +100,7 @@ Capture window under clock duty-cycle errors
    design review, because at 75 degrees from lock the data sample falls 15 degrees from a
    crossing. DETFF2 then regenerates slowly, and SQ reaches DETFF3 through its buffer 152 ps after
    the data clock, against 98 ps at 30 degrees. The data clock's buffer, which drives five pairs,
-   adds 11 ps of skew (build/work/detector of the detector work).
+   adds 11 ps of skew (build/work/lock/detector).
 
 Captures at phase flips
    When every capture was judged, four captures at tt read the wrong sign 0.5 to 0.65 ns after a
@@ -110,6 +110,20 @@ Captures at phase flips
    than with 5 ps (64.7 against 61.9 ps at ss_hot) and gave the same signs, so the bench keeps
    100 ps, which takes less than half the CPU time.
 
+Duty-cycle error as the latches take it
+   limiter_duty takes the limited carrier's own zero crossings at tt, with nfet stand-ins for the
+   latch data pairs. A bench that drives the phase detector itself and slides its clocks once
+   across the carrier (a period longer by one part in 72), so that each data latch's decisions
+   give the duty cycle that latch acts on, read 26.2, 31.9, 20.2 and 16.7 degrees at tt, ss_hot,
+   ss_cold and ff_cold (3 sigma of 10 seeds, against 10). The limiter's output AC-coupled to the
+   latches (2 pF, biased from the third stage's common mode through 22.5 kohm, 0.3 dB of gain)
+   took them to 15.0, 17.7, 12.7 and 11.8. A fourth gain stage moved ss_hot from 17.5 to 17.1
+   only, and a full-swing carrier at 800 mVpp still gives 13.9 there, because the latches' own
+   decision offset grows through the hold phase (7.2 degrees a quarter into hold, 19.1 at its
+   end, at ss_hot seed 4). Crossings taken against each latch's offset while tracking under-read
+   it (3 mV against a threshold of up to 19 mV on a slow ramp). These runs are on branch
+   helper-limiter (build/work/limiter_duty there), not yet on main.
+
 Data sample before the peak at ss_hot
    Without mismatch the hold runs at ss_hot sample the data 17 to 25 degrees before the carrier's
    peak (median sampling phase 73.5 and 65.4 degrees at 20 and 800 mVpp), against 86 to 96 at the
@@ -118,12 +132,12 @@ Data sample before the peak at ss_hot
    degrees, so the early sample is the edge clock's own lock, 22 to 30 degrees before the limited
    carrier's crossing at ss_hot (7 at tt, within 3 at the cold corners). With the sign bench's
    300 mV trapezoid clocks the detector's null lies within 3 degrees of the crossing at every
-   corner, for late_full and for the rising-crossing tap alone (build/work/null of the lock work,
-   offsets -50 to 20 degrees). With the code held open loop at ss_hot, phase 90, the late tap
+   corner, for late_full and for the rising-crossing tap alone (build/work/lock/null,
+   offsets -50 to 20 degrees). With the code held open loop at ss_hot, phase 90 (build/work/lock/null/open), the late tap
    reads late in every controller cycle with the edge clock 2 degrees after the crossing, and in
    half of them only at 37 degrees before it. The interpolator's output there is 130 mV of
    differential peak at code 0 and 99 mV at code 8, against 220 and 177 at tt and 282 and 264 at
-   ff_cold, because the summing node swings only 36 and 26 mV at ss_hot and the output stage is
+   ff_cold (build/work/lock/null/amp), because the summing node swings only 36 and 26 mV at ss_hot and the output stage is
    not yet limiting, and the detector's clock buffers pass it at a gain of about 1.2. The latches'
    clock pairs then steer only in part, and their decisions shift. The cure is a full clock swing
    at the latches at every corner, from more gain after the summing node or a limiting clock
@@ -579,6 +593,20 @@ Lock taken at the code's first turn
    (seizecarrier.lockrun demod) that runs ngspice in pipe mode: the transient halts at 130 ns and
    every 10 ns after, until 48 bits follow the lock, and at the latest at 255 ns, a lock 150 ns
    after reset (the project's lock-time rows) and a whole limit cycle.
+
+Dither near the unstable point taken as lock
+   At tt mismatch sample 2, carrier phase 157.5 degrees, the reset code lies 12 codes from the
+   lock, near the detector's unstable point. After the three steps up the code dithered between
+   codes 1 and 3 until 58 ns and then walked down, and the slow walk stayed within six codes of
+   its mean for the 80 ns after the first turn, so the band test took that turn as lock. The code
+   then left it by 8.5 codes at 127 ns, and 28 of 58 bits after it were wrong (build/work/lock/phases_tt2). The run fails demod_lock_excursion and demod_corners_errors, and both stand
+   in signoff/pending.
+
+Acquisition from the wrong side
+   At ss_hot mismatch sample 1, carrier phase 315 degrees (outside CI), the code went up to code 7
+   after reset, away from its lock, and then walked 25 codes down at one code a controller period
+   to its first lasting turn 181 ns after reset, past the 150 ns of the lock-time rows. A start on
+   the wrong side of the unstable point costs up to about 180 ns at that rate.
 
 Last bit read past the record
    A bit was counted whenever its read time fell inside the record, but the data clock's sample

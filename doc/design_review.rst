@@ -227,14 +227,18 @@ runs named in the README's table of results.
    * - D3-5
      - limiter_duty ran at tt only, with latch stand-ins whose gates sat on a fixed bias.
      - moderate
-     - LIMITER_FIX
-     - LIMITER_STATUS
+     - A bench that drives the phase detector itself and slides its clocks once across the carrier,
+       so each latch's offset, kickback and regeneration enter, with ten seeds at every corner;
+       and the limiter's output AC-coupled to the latches. Neither is on main yet.
+     - On branch helper-limiter: 15.0, 17.7, 12.7 and 11.8 degrees at tt, ss_hot, ss_cold and
+       ff_cold against 10; the latches' own decision offsets set the rest (design notes). Pending.
    * - D3-6
      - CI took 268 CPU minutes on the reviewing host against the project's 200.
      - serious
      - The sweep steps its codes in one transient, and the demodulator's configuration simulates
        the interpolator with its fingers merged (design notes, CI time).
-     - README, CI time: CI_STATUS
+     - README, CI time: the clean-clone run at dd138a3 took 84.3% of bf1f6db's CPU time back to
+       back; 75% is not met, and its interleaved pairs were not run. Pending (ci_time).
    * - D3-7
      - ss_hot, phases 0 and 180: one error each, at the last bit of a 180 ns record.
      - moderate

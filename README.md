@@ -35,7 +35,7 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit dd138a3 on this host (8 cores). In every row the interpolator is its
+the clean-clone `.ci/run` at commit 96d154a on this host (8 cores). In every row the interpolator is its
 extracted layout (capacitance only, with parallel fingers merged in the demodulator's configuration); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
@@ -44,9 +44,9 @@ figure.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 82 | tt | met |
+| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 51 | tt, carrier phase 90 | met |
 | power | at most 60 mW | 43.4 mW | tt | met |
-| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 40 in 86, and at least 68 bits | ss_hot sample 1 (0 errors in the other 7 runs), ff_cold sample 1 | errors missed, pending; bits met |
+| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 28 in 58, and at least 51 bits | tt sample 2 (0 errors in the other 7 runs), ss_hot sample 2 | errors missed, pending; bits met |
 | acquire_excursion | at most 6 codes | 4.19 | ss_hot, start below | met |
 | acquire_errors, acquire_bits | 0 errors in at least 48 bits | 0 in 53 | all 8 runs | met |
 | acquire_start | at least 14 codes | 14.5 | tt, start below | met |
@@ -71,7 +71,12 @@ figure.
 | controller_routing | no detailed-route violation | 0 | routed | met |
 | limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
 | limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
-| limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met |
+| limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met (every corner with the latches as load: not built, pending) |
+| demod_typ_lock_time, demod_lock_time (own rows) | lock at most 150 ns after reset | 135.5 ns | ss_hot sample 1 | met |
+| demod_typ_lock_excursion, demod_lock_excursion (own rows) | at most 6 codes from the lock after it | 8.5 | tt sample 2 | missed, pending |
+| hold_sampling_phase (own row) | median sampling phase 80 to 100 deg | 65.4 | ss_hot, 800 mVpp | missed, pending |
+| model_noise_gain (own row) | at most 0.5 dB | 0.001 dB | ss_cold | met |
+| detector_window, detector_window_points (own rows) | 0 wrong of 40 points | 0 of 40 | every corner | met |
 | interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 9.54 | ss_hot sample 2 | missed, pending |
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
@@ -83,17 +88,15 @@ meet the same limits.
 The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
 interpolator_duty, met at every corner and sample at its former 39 degrees, now holds what the
 sampling-phase budget leaves for it at ss_hot, 8.3 degrees, and misses it there (9.54 degrees, ss_hot
-sample 2), so it stands in signoff/pending. The budget's limiter-noise line is referred to the two 50 ohm
-sources rather than the pins and so counts the noise twice (design review D3-4), which is not yet mended.
+sample 2), so it stands in signoff/pending. The budget's limiter-noise line is now referred to the pins
+(design review D3-4), and the row is not loosened.
 
 The demodulator's configuration simulates the interpolator's extraction with its parallel fingers merged
-(design notes, CI time), which gives every mismatch sample a new draw of the same statistics. In the new
-draw of ss_hot sample 1 the demod run counts 40 errors. Five bits among the first eleven were read wrong
-while the code still walked from reset, 17 codes down from its first turn at 41 ns to a second one at
-138 ns. The measurement takes the first turn as lock and the PRBS checker seeds itself from the first seven
-bits, so the five count as 40. Sample 2 receives the same stream after its eleventh bit without error. The
-row stands in signoff/pending until lock is measured as a receiver sees it and the data sample sits at the
-carrier's peak (design review D3-3 and D3-1).
+(design notes, CI time), which gives every mismatch sample a new draw of the same statistics. Every demod
+run of CI starts from reset at a carrier phase set by its corner and sample, and lock is measured as a
+receiver sees it (whole demodulator from reset, below). One run, tt sample 2 at 157.5 degrees, dithers
+near the detector's unstable point after reset and leaves the lock that the band test finds, and at
+ss_hot the data sample lies 17 to 30 degrees before the carrier's peak; both stand in signoff/pending.
 
 In every demod run the late tap was also read at 16 phases spread over one carrier period after each
 controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
@@ -130,21 +133,21 @@ the extracted interpolator that the model is held to. With the coupled output st
 the extracted sweep within 0.88, 0.93, 0.90 and 0.92 degrees at tt, ss_hot, ss_cold and ff_cold, and it
 counted no error over 100,000 bits at 20 mVpp at any corner (`signoff sim signoff/seizecarrier.toml model`
 at dc81941, build/work/model1). The drive runs start from balanced clocks, as the sweep does, so that the
-coupling starts empty. Its limit cycle spans 7 codes over 80 ns, as does the demod
-run's at tt.
+coupling starts empty. Its limit cycle at tt spans 7 codes over 80 ns, and the hold runs of CI at tt
+span 8 codes over 91 ns (20 mVpp) and 7 codes over 80 ns (800 mVpp).
 
 `make budget` prints the sampling-phase budget of each corner from the folder of the last whole sign-off
 run: INL and half the largest step, the worst of the corner's extracted sweeps with and without mismatch,
-the limit cycle (half its span, rounded up, at that largest step), the timing quantization of the 4/9
+the limit cycle (below), the timing quantization of the 4/9
 ratio, 7 sigma of the estimated noise, the limiter's 3-sigma duty-cycle error, the interpolator's
 duty-cycle error (half the worst code's for each of the edge and data clocks, so the worst code's whole
-figure) and the worst edge-to-data clock skew of the demod runs. From the clean-clone CI run at dd138a3
-the sums are 75.7, 92.5, 78.5 and 69.9 degrees at tt, ss_hot, ss_cold and ff_cold of the 90 that a hard
-decision can lose: the budget is overdrawn by 2.5 degrees at ss_hot. Its largest items there are the noise
-estimate (30.6 degrees, which counts the noise twice, design review D3-4), the limit cycle (30.1 degrees,
-four codes at the largest step under mismatch) and the limiter's duty-cycle error (11.1 degrees). With
-Magic's netlist finger by finger (the runs of commit dc81941 named in this README) they were 76.9, 96.2,
-79.2 and 69.9 degrees. `make datasheet` writes doc/datasheet.md and its
+figure) and the worst edge-to-data clock skew of the demod runs. The limit cycle is the largest
+excursion of the code from its locked mean over the corner's acquisition and hold runs, at that largest
+step. From the clean-clone CI run at 96d154a the sums are 64.7, 101.4, 67.1 and 54.5 degrees at tt,
+ss_hot, ss_cold and ff_cold of the 90 that a hard decision can lose: the budget is overdrawn by 11.4
+degrees at ss_hot, where the limit cycle alone takes 53.1 degrees (7.06 codes in the hold run at 20 mVpp,
+against four in the model's loop). The noise line, now referred to the pins, is 16.1 degrees there
+(30.6 before). The ss_hot margin stands in signoff/pending. `make datasheet` writes doc/datasheet.md and its
 plots from the same folder.
 
 ## Controller
@@ -325,11 +328,30 @@ two clock buffers from their pins to the clock pairs, their skew (data minus edg
 data clock after each crossing of the limited carrier from lock to the end of the run (90 degrees is the
 carrier's peak).
 
-CI_DEMOD_TABLE
+| run | carrier phase (deg) | lock after reset (ns) | lock code | excursion after lock (codes) | errors after lock | run length (ns) | sampling phase, median (10th percentile) (deg) | skew (ps) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90 | 26.9 | 63.36 | 5.64 | 0 in 51 | 130 | 82.8 (64.8) | 11.1 | 43.4 |
+| tt sample 1 | 22.5 | 84.0 | 11.50 | 3.50 | 0 in 54 | 190 | 89.4 (72.3) | 1.9 | 42.8 |
+| tt sample 2 | 157.5 | 15.5 | 63.50 | 8.50 | 28 in 58 | 130 | 152.2 (112.8) | 10.9 | 44.1 |
+| ss_hot sample 1 | 135 | 135.5 | 50.36 | 4.36 | 0 in 53 | 240 | 72.7 (52.5) | -4.4 | 35.3 |
+| ss_hot sample 2 | 270 | 106.9 | 55.79 | 4.79 | 0 in 51 | 210 | 59.7 (37.5) | 10.2 | 36.3 |
+| ss_cold sample 1 | 0 | 101.2 | 15.50 | 3.50 | 0 in 55 | 210 | 103.8 (86.7) | 5.0 | 36.0 |
+| ss_cold sample 2 | 225 | 55.5 | 7.36 | 3.36 | 0 in 52 | 160 | 100.6 (81.6) | 9.1 | 37.3 |
+| ff_cold sample 1 | 337.5 | 95.5 | 57.36 | 4.36 | 0 in 52 | 200 | 96.7 (79.0) | 5.3 | 52.9 |
+| ff_cold sample 2 | 202.5 | 135.5 | 17.50 | 3.50 | 0 in 52 | 240 | 97.9 (81.8) | 7.7 | 54.7 |
+
+These are CI's own runs, from the clean-clone CI run at 96d154a. Every run but one locks within 150 ns of
+reset and counts no error after its lock. At tt sample 2 (157.5 degrees) the reset code lies 12 codes
+from the lock, near the detector's unstable point: the code dithered between codes 1 and 3 until 58 ns
+and then walked down, and the band test took the dither as a lock because the slow walk stayed within six
+codes of its mean for 80 ns. The code left it by 8.5 codes at 127 ns and 28 of 58 bits after it were
+wrong, so demod_corners_errors and demod_lock_excursion stand in signoff/pending (its sampling phase is read
+from that lock, through the walk). At ss_hot the median data sample falls 17 and 30 degrees before the
+peak (72.7 and 59.7 degrees), and at the other corners 83 to 104 degrees.
 
 The phases of the design review's table that had failed, run once outside CI at ss_hot with CI's two
 draws and without mismatch (`signoff sim signoff/seizecarrier.toml demod --corner ss_hot --samples 2 --at
-carrier_phase=0,315`, build/work/phases_extra of the lock work):
+carrier_phase=0,315`, build/work/lock/phases_extra):
 
 | run | lock after reset (ns) | lock code | errors after lock | sampling phase, median (10th percentile) (deg) | skew (ps) |
 |---|---|---|---|---|---|
@@ -417,6 +439,13 @@ host beside a copy of ../shared that holds bf1f6db's own limits, took 38.2 minut
 and on 2 cores dd138a3's run would take about 115 minutes. Runs of the same work have varied by a third
 on this host, so one back-to-back pair gives the sign of the difference, not its size to within a few
 percent.
+
+The clean-clone run at 96d154a, with the demod runs from reset at their carrier phases and until 48
+bits follow each lock (130 to 240 ns against a fixed 180), detector_window at every corner and the
+model's limiter_gain runs, took 43.8 minutes and 15,006 CPU seconds (250 CPU minutes) and ended as
+dd138a3's did, with 197 unit tests passed. A helper's limiter_duty runs shared the host during it, so it
+is no back-to-back figure. The interleaved pairs of clean-clone runs against bf1f6db that the next aim,
+75% of bf1f6db's CPU time, needs were not run.
 
 The clean-clone run at 58be161, before the fingers were merged, took 44.5 minutes and 18,203 CPU seconds
 (303 CPU minutes), and bf1f6db's right after it 39.9 minutes and 16,932 CPU seconds. The coupled and
