@@ -15,12 +15,11 @@ class NoLock(ValueError):
 
 
 class LockLost(ValueError):
-    """The code left the band after its lock; carries that lock and the largest distance from it."""
+    """The code left the band after its lock; carries that lock."""
 
-    def __init__(self, message: str, lock: "Lock", excursion: float):
+    def __init__(self, message: str, lock: "HeldLock"):
         super().__init__(message)
         self.lock = lock
-        self.excursion = excursion
 
 
 def unwrap(codes) -> np.ndarray:
@@ -48,6 +47,12 @@ class Lock:
     reversal_time: float
     end_time: float
     mean: float
+
+
+@dataclass
+class HeldLock(Lock):
+    # largest distance of the code from the mean, from the lock to the record's end
+    excursion: float
 
 
 def find_lock(times, codes, cycle: float = LIMIT_CYCLE) -> Lock:
@@ -78,7 +83,7 @@ def find_lock(times, codes, cycle: float = LIMIT_CYCLE) -> Lock:
                 mean=time_average(step_times, values, start, end))
 
 
-def receiver_lock(times, codes, after: float, band: float = BAND, cycle: float = LIMIT_CYCLE) -> Lock:
+def receiver_lock(times, codes, after: float, band: float = BAND, cycle: float = LIMIT_CYCLE) -> HeldLock:
     """Lock as a receiver sees it: the first turn after `after` from which the code stays within
     band codes of its mean for a whole limit cycle.
 
@@ -96,25 +101,25 @@ def receiver_lock(times, codes, after: float, band: float = BAND, cycle: float =
         end = start + cycle
         if end > record_end:
             break
-        mean, worst = excursion(times, codes, start, end)
-        if worst > band:
+        mean = time_average(step_times, values, start, end)
+        if farthest(step_times, values, mean, start, end) > band:
             continue
-        found = Lock(reversal_time=start, end_time=end, mean=mean)
-        _, later = excursion_from(step_times, values, mean, start, record_end)
-        if later > band:
+        found = HeldLock(reversal_time=start, end_time=end, mean=mean,
+                         excursion=farthest(step_times, values, mean, start, record_end))
+        if found.excursion > band:
             raise LockLost(f"the code locked at {start * 1e9:.1f} ns near {mean % CODES:.1f} and later "
-                           f"went {later:.1f} codes from it", found, later)
+                           f"went {found.excursion:.1f} codes from it", found)
         return found
     raise NoLock(f"no turn before {(record_end - cycle) * 1e9:.1f} ns keeps the code within {band:g} codes "
                  f"of its mean for {cycle * 1e9:.0f} ns")
 
 
-def excursion_from(step_times, values, mean: float, start: float, end: float) -> tuple[float, float]:
-    """The given mean and the largest distance of the code from it between two times."""
+def farthest(step_times, values, mean: float, start: float, end: float) -> float:
+    """Largest distance of the code from a mean between two times."""
     inside = (step_times >= start) & (step_times < end)
     held = values[np.searchsorted(step_times, start, side="right") - 1]
     visited = np.append(values[inside], held)
-    return mean, float(np.max(np.abs(visited - mean)))
+    return float(np.max(np.abs(visited - mean)))
 
 
 def time_average(step_times, values, start: float, end: float) -> float:
@@ -129,7 +134,8 @@ def time_average(step_times, values, start: float, end: float) -> float:
 def excursion(times, codes, start: float, end: float) -> tuple[float, float]:
     """Mean of the code over a window and the largest distance of the code from it."""
     step_times, values = steps_of(times, codes)
-    return excursion_from(step_times, values, time_average(step_times, values, start, end), start, end)
+    mean = time_average(step_times, values, start, end)
+    return mean, farthest(step_times, values, mean, start, end)
 
 
 def settled_lock(times, codes, settled: float, start: float, band: float = 4.0) -> float:

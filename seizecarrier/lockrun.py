@@ -123,11 +123,9 @@ def from_reset(folder: Path, input_vpp: float, phase: float) -> dict[str, float]
     # a lock that the code leaves later is still measured, and its excursion fails its row
     try:
         found = lock.receiver_lock(record.time, record.code, demod.SETTLED)
-        step_times, values = lock.steps_of(record.time, record.code)
-        _, excursion = lock.excursion_from(step_times, values, found.mean, found.reversal_time, record.time[-1])
     except lock.LockLost as lost:
         print(f"demod: {lost}", file=sys.stderr)
-        found, excursion = lost.lock, lost.excursion
+        found = lost.lock
     bits, limiter_delay, _ = demod.received_bits(record, found.reversal_time, record.time[-1])
     count = prbs.count_errors(bits)
     spread, cycles = demod.late_phase_spread(record, demod.SETTLED)
@@ -135,7 +133,7 @@ def from_reset(folder: Path, input_vpp: float, phase: float) -> dict[str, float]
                "run_ns": record.time[-1] * 1e9,
                "lock_time_ns": (found.reversal_time - demod.RESET) * 1e9,
                "lock_code": found.mean % 64,
-               "lock_excursion_codes": excursion,
+               "lock_excursion_codes": found.excursion,
                "power_mw": power,
                "limiter_delay_ps": limiter_delay * 1e12,
                "bits": count.bits,

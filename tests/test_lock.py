@@ -120,6 +120,7 @@ def test_receiver_lock_passes_over_a_false_early_turn():
     assert found.reversal_time == pytest.approx(times[path.index(6, 4)], abs=CYCLE)
     assert found.mean == pytest.approx(5.5, abs=0.01)
     assert find_lock(times, codes).reversal_time < found.reversal_time
+    assert found.excursion == pytest.approx(3.5, abs=0.01)
 
 
 def test_receiver_lock_of_a_limit_cycle_across_63_to_0():
@@ -156,4 +157,4 @@ def test_a_lost_lock_carries_the_lock_and_its_excursion():
     with pytest.raises(lock.LockLost) as lost:
         lock.receiver_lock(times, codes, after=0.0)
     assert lost.value.lock.mean == pytest.approx(9.5, abs=0.01)
-    assert lost.value.excursion == pytest.approx(13.5, abs=0.01)
+    assert lost.value.lock.excursion == pytest.approx(13.5, abs=0.01)
