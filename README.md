@@ -445,7 +445,10 @@ bits follow each lock (130 to 240 ns against a fixed 180), detector_window at ev
 model's limiter_gain runs, took 43.8 minutes and 15,006 CPU seconds (250 CPU minutes) and ended as
 dd138a3's did, with 197 unit tests passed. A helper's limiter_duty runs shared the host during it, so it
 is no back-to-back figure. The interleaved pairs of clean-clone runs against bf1f6db that the next aim,
-75% of bf1f6db's CPU time, needs were not run.
+75% of bf1f6db's CPU time, needs were not run. One demod run at tt alone on the same host, at 608cfe9
+(`signoff sim signoff/seizecarrier.toml demod --corner tt --samples 0 -j 1`, build/work/demod_alone14,
+with the extraction), took 207 CPU seconds and 208 seconds of wall time; it now ends at 130 ns, where the
+former deck ran to 180.
 
 The clean-clone run at 58be161, before the fingers were merged, took 44.5 minutes and 18,203 CPU seconds
 (303 CPU minutes), and bf1f6db's right after it 39.9 minutes and 16,932 CPU seconds. The coupled and
