@@ -143,6 +143,17 @@ Data sample before the peak at ss_hot
    at the latches at every corner, from more gain after the summing node or a limiting clock
    buffer. It is not made yet, and hold_sampling_phase stands in signoff/pending.
 
+Limit cycle of 13 codes at ss_hot, 20 mVpp
+   The budget now takes the limit cycle from the transistor runs. In the hold run at ss_hot and
+   20 mVpp the code ran from 9 codes above its start to 4 below it and back, 13 codes over about
+   150 ns, against 7 or 8 codes over 74 to 91 ns in every other hold run, so the code
+   left its locked mean by 7.06 codes inside the row's window (clean-clone CI run at 96d154a). At
+   the largest step under mismatch that is 53.1 degrees, and the budget at ss_hot sums to 101.4
+   against 90. The run counts no error, and hold_start and hold_errors are met. The cause is not
+   yet found. The run shares the corner and amplitude of the latches' partly steered clocks
+   (previous note), but whether that cure shortens the cycle has not been run. The margin stands
+   in signoff/pending.
+
 Interpolator
 ------------
 

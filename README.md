@@ -35,7 +35,7 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit 96d154a on this host (8 cores). In every row the interpolator is its
+the clean-clone `.ci/run` at commit 96d154a on this host (8 cores); the run at c216a8a gave every row the same figure. In every row the interpolator is its
 extracted layout (capacitance only, with parallel fingers merged in the demodulator's configuration); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
@@ -448,7 +448,11 @@ is no back-to-back figure. The interleaved pairs of clean-clone runs against bf1
 75% of bf1f6db's CPU time, needs were not run. One demod run at tt alone on the same host, at 608cfe9
 (`signoff sim signoff/seizecarrier.toml demod --corner tt --samples 0 -j 1`, build/work/demod_alone14,
 with the extraction), took 207 CPU seconds and 208 seconds of wall time; it now ends at 130 ns, where the
-former deck ran to 180.
+former deck ran to 180. The clean-clone `.ci/run` at c216a8a (empty HOME, a copy of ../shared beside
+it), made right after it with nothing else running, took 36.7 minutes of wall time on 8 cores and 14,858
+CPU seconds (248 CPU minutes, user plus system), 71.8 times that demod run. It exited 0 with every
+row's figure as at 96d154a, SIGNOFF PASS for the interpolator, SIGNOFF OPEN for the demodulator and 197
+unit tests passed. On 2 cores it would take about 124 minutes, past CI's 120.
 
 The clean-clone run at 58be161, before the fingers were merged, took 44.5 minutes and 18,203 CPU seconds
 (303 CPU minutes), and bf1f6db's right after it 39.9 minutes and 16,932 CPU seconds. The coupled and
