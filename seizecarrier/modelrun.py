@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seizecarrier import lock, model, spice, sweep
+from seizecarrier import lock, model, shared, spice, sweep
 
 BENCHES = spice.ROOT / "benches"
 CONTROLLER_PERIOD_S = model.CARRIER_PER_CONTROLLER * model.PERIOD_S
@@ -39,9 +39,10 @@ def mismatch_header(folder: Path, seed: int) -> str:
 
 
 def simulate(name: str, folder: Path, run_name: str | None = None, header: str | None = None) -> Path:
-    """Runs benches/NAME.sp in a folder of its own and returns that folder."""
+    """Runs benches/NAME.sp in a folder of its own, or takes the same run from another bench of
+    the sign-off run, and returns that folder."""
     text = spice.with_signoff((BENCHES / f"{name}.sp").read_text(), header)
-    return spice.run(folder / (run_name or name), text)
+    return shared.run(folder / (run_name or name), text)
 
 
 def read_units(path: Path) -> np.ndarray:
