@@ -2,8 +2,13 @@
 + rise_data_p rise_data_n rise_late_p rise_late_n late_full_p late_full_n demod_p demod_n vdd vss
 
 * clock buffers, shifted to about 1.2 v common mode
-xedge_buffer edge_clock_p edge_clock_n edge_p edge_n tail_bias vdd vss cml_buffer
-xdata_buffer data_clock_p data_clock_n clock_p clock_n tail_bias vdd vss cml_buffer
+* the interpolators give as little as 100 mv at ss_hot, which one stage left short of steering
+* the clock pairs fully. two dummy latches, data gates at vdd, give the edge buffer the data
+* buffer's six clock pairs.
+xedge_buffer edge_clock_p edge_clock_n edge_p edge_n tail_bias vdd vss clock_buffer
+xdata_buffer data_clock_p data_clock_n clock_p clock_n tail_bias vdd vss clock_buffer
+xedge_dummy_1 vdd vdd edge_p edge_n edge_dummy_1_p edge_dummy_1_n tail_bias vdd vss cml_latch
+xedge_dummy_2 vdd vdd edge_n edge_p edge_dummy_2_p edge_dummy_2_n tail_bias vdd vss cml_latch
 
 * detff1, zero crossings
 xedge_rise data_p data_n edge_n edge_p edge_rise_p edge_rise_n tail_bias vdd vss cml_latch

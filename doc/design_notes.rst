@@ -139,9 +139,53 @@ Data sample before the peak at ss_hot
    differential peak at code 0 and 99 mV at code 8, against 220 and 177 at tt and 282 and 264 at
    ff_cold (build/work/lock/null/amp), because the summing node swings only 36 and 26 mV at ss_hot and the output stage is
    not yet limiting, and the detector's clock buffers pass it at a gain of about 1.2. The latches'
-   clock pairs then steer only in part, and their decisions shift. The cure is a full clock swing
-   at the latches at every corner, from more gain after the summing node or a limiting clock
-   buffer. It is not made yet, and hold_sampling_phase stands in signoff/pending.
+   clock pairs then steer only in part, and their decisions shift.
+
+   Each interpolator now drives a clock_buffer of three stages, taken at the first attempt. Two
+   gain stages (0.5 mA, 1.2 kohm loads) precede a driver with cml_buffer's shift, loads and tail.
+   The first stage's input pair is that of cml_buffer, the load in the interpolator's own benches.
+   The edge buffer also drives two dummy latches, so that both buffers drive six clock pairs.
+   A buffer of two stages (one 1 mA gain stage, 460 to 700 ohm) gave only 250 to 260 mV at ss_hot
+   with 108 mV at its input, and the third stage brings that to 288 mV (stand-alone transients
+   with six latches as the load, build/work/clock/char). In the whole demodulator the latches'
+   clocks swing 293 mV of differential peak at ss_hot and 298 mV at tt, and the two buffers
+   differ in delay by under 1 ps (hold runs below).
+
+   The hold runs without mismatch now sample within 80 to 100 degrees at every corner, against
+   65.4 and 73.5 degrees at ss_hot before the fix. detector_sign and detector_window read no
+   wrong sign at ss_hot (build/work/clock/a1_detector_sshot). The fix adds 3.2 mA, and the demod
+   run at tt draws 49.0 mW against 43.4 mW before (build/work/clock/a1_demod_tt, clean-clone CI
+   run at 96d154a), with no error and the data sampled at 90.4 degrees. The demod run at ss_hot
+   locks 112.6 ns after reset and samples at 86.0 degrees with no error
+   (build/work/clock/a1_demod_sshot).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - hold run (``signoff sim``, no mismatch)
+        - median sampling phase (deg)
+        - limit cycle (codes)
+        - run folder
+      * - ss_hot, 800 mVpp
+        - 84.3
+        - 7
+        - build/work/clock/a1_hold_sshot_800
+      * - ss_hot, 20 mVpp
+        - 89.4
+        - 6
+        - build/work/clock/a1_hold_sshot_20
+      * - tt, 800 mVpp
+        - 91.1
+        - 7
+        - build/work/clock/a1_hold_tt_800
+      * - ss_cold, 800 mVpp
+        - 89.5
+        - 7
+        - build/work/clock/a1_hold_sscold_800
+      * - ff_cold, 800 mVpp
+        - 93.4
+        - 7
+        - build/work/clock/a1_hold_ffcold_800
 
 Limit cycle of 13 codes at ss_hot, 20 mVpp
    The budget now takes the limit cycle from the transistor runs. In the hold run at ss_hot and
@@ -151,8 +195,10 @@ Limit cycle of 13 codes at ss_hot, 20 mVpp
    the largest step under mismatch that is 53.1 degrees, and the budget at ss_hot sums to 101.4
    against 90. The run counts no error, and hold_start and hold_errors are met. The cause is not
    yet found. The run shares the corner and amplitude of the latches' partly steered clocks
-   (previous note), but whether that cure shortens the cycle has not been run. The margin stands
-   in signoff/pending.
+   (previous note). With the three-stage clock buffer the same run spans 6 codes over 69 ns and
+   leaves its locked mean by 4.37 codes (build/work/clock/a1_hold_sshot_20). The acquisition runs
+   at ss_hot have not been run again, so the budget keeps its figure until the next whole run,
+   and the margin stands in signoff/pending.
 
 Interpolator
 ------------

@@ -25,7 +25,8 @@ one on the majority of its last three early/late samples.
 | block | file | function |
 |---|---|---|
 | limiter | circuits/limiter.sp | 100 ohm termination, three resistively loaded CML stages (800, 800 and 300 mV) with boost pairs, MIM coupling between stages |
-| phase_detector | circuits/phase_detector.sp | DETFF1 to DETFF3 of cml_latch and cml_mux, level-shifting cml_buffer clocks, slave-latch taps, demodulating and dummy muxes |
+| phase_detector | circuits/phase_detector.sp | DETFF1 to DETFF3 of cml_latch and cml_mux, slave-latch taps, demodulating and dummy muxes, level-shifting cml_buffer clocks for DETFF3 |
+| clock_buffer | circuits/clock_buffer.sp | the detector's edge and data clock buffers: two gain stages and a level-shifting driver, so that the latches' clocks swing about 300 mV at every corner; dummy latches equal the two clocks' loads |
 | interpolator | circuits/interpolator.sp, layout/interpolator.py | degenerated buffers with sign crossbars, 16 arctangent-weighted units with their own pairs sized for matching and the deselected pair parked at vdd, a gain stage coupled to the output stage (1.7 ns at ss_hot); drawn and extracted |
 | cml_to_cmos | circuits/cml_to_cmos.sp | complementary amplifier (NMOS pair on the tap, lvt PMOS pair behind source followers), threshold replica, two inverters |
 | swing_bias | circuits/swing_bias.sp | reference diode, replica half circuit, servo amplifier driving the tail diode, start-up |
