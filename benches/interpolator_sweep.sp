@@ -1,6 +1,6 @@
 interpolator phase over the 64 codes
 .include $ROOT/circuits/swing_bias.sp
-.include $ROOT/circuits/cml_buffer.sp
+.include $ROOT/circuits/clock_buffer.sp
 
 .param period = {1/1.4e9}
 .param edge = 125p
@@ -80,7 +80,7 @@ xdut clock_0 clock_90 clock_180 clock_270 sign_i sign_q
 + tail_bias out_p out_n vdd 0 interpolator
 
 * phase detector clock buffer as the load
-xload out_p out_n load_p load_n tail_bias vdd 0 cml_buffer
+xload out_p out_n load_p load_n tail_bias vdd 0 clock_buffer
 
 .csparam hold = {hold}
 .csparam preamble = {preamble}

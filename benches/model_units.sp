@@ -1,6 +1,6 @@
 interpolator unit currents from operating points
 .include $ROOT/circuits/swing_bias.sp
-.include $ROOT/circuits/cml_buffer.sp
+.include $ROOT/circuits/clock_buffer.sp
 
 .param drive = 0.06
 
@@ -48,7 +48,7 @@ xdut clock_0 clock_90 clock_180 clock_270 sign_i sign_q
 + unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14 unit_15
 + tail_bias out_p out_n vdd 0 interpolator
 
-xload out_p out_n load_p load_n tail_bias vdd 0 cml_buffer
+xload out_p out_n load_p load_n tail_bias vdd 0 clock_buffer
 
 .control
 set num_threads=1

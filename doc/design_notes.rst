@@ -121,8 +121,11 @@ Duty-cycle error as the latches take it
    only, and a full-swing carrier at 800 mVpp still gives 13.9 there, because the latches' own
    decision offset grows through the hold phase (7.2 degrees a quarter into hold, 19.1 at its
    end, at ss_hot seed 4). Crossings taken against each latch's offset while tracking under-read
-   it (3 mV against a threshold of up to 19 mV on a slow ramp). These runs are on branch
-   helper-limiter (build/work/limiter_duty there), not yet on main.
+   it (3 mV against a threshold of up to 19 mV on a slow ramp). These runs are in
+   build/work/limiter_duty. The bench is now limiter_duty itself, with ten seeds at every corner,
+   and the model bench takes its duty-cycle draws from the same runs. Neither limiter change was
+   taken, because neither meets the row and each moves every whole-circuit figure. The row
+   stands in signoff/pending.
 
 Data sample before the peak at ss_hot
    Without mismatch the hold runs at ss_hot sample the data 17 to 25 degrees before the carrier's
