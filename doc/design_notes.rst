@@ -736,3 +736,20 @@ CI time
    degree and took 252 CPU s against 400. The interpolator's own configuration still simulates Magic's netlist finger by
    finger, so extracted_inl stays on signoff's extraction. The clean-clone CI run at dd138a3 took
    13,792 CPU s, and bf1f6db's right after it 16,353, so 84.3% (README, CI time).
+
+   The model bench repeated the nominal sweep that interpolator_sweep makes at each corner, and
+   its ten limiter draws are limiter_duty's own seeds. Runs are now shared inside one sign-off run
+   (seizecarrier.shared): a run is keyed by the text that ngspice reads, with the header and the
+   cells written out, and the first bench to take a key's lock simulates while the other copies
+   its folder. interpolator_sweep and limiter_duty became command benches with the model's cells,
+   so the keys agree. At tt the two benches took 446 CPU s together, where the sweep alone had
+   taken about 264 s and the model about 460 (build/work/speed/shared_tt, clean-clone CI run at
+   c216a8a), and every figure was the same.
+
+   Tried and not taken: a TMAX of 20 ps in the sweep took two thirds of the time at ss_cold but
+   moved the nominal duty-cycle error from 0.48 to 0.73 degree, and 30 ps moved the smallest step
+   from 5.14 to 4.69 (build/work/speed/ss_cold). A bit clock written as a sine, which sets no
+   breakpoints, took 12% less time in the hold run at tt, but the adc bridge then sees its
+   threshold only at the next time point, up to 100 ps late, so the data stream moved and the run
+   counted an error that the pulse does not (258 against 295 CPU s, beside
+   build/work/speed/hold_base; the trial's own folder was not kept).

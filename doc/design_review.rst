@@ -199,13 +199,14 @@ runs named in the README's table of results.
      - The demod runs of CI spread over carrier phases, set by corner and sample (ss_hot samples at
        135 and 270 degrees, the other corners' at the ends, middle and quarters of a quadrant).
        Every demod, acquisition and hold run prints its carrier phase and its median and 10th
-       percentile sampling phase. The early sample at ss_hot comes from the edge clock's lock, 22
+       percentile sampling phase. The early sample at ss_hot came from the edge clock's lock, 22
        to 30 degrees before the crossing, because the interpolator's output and the detector's
-       clock buffers leave the latches' clock pairs short of full swing there (design notes, data
-       sample before the peak at ss_hot). That fix is not made yet.
+       clock buffers left the latches' clock pairs short of full swing there. Each interpolator
+       now drives a clock_buffer of two gain stages and a driver, about 295 mV at the latches at
+       every corner, and dummy latches give both clocks six clock pairs (design notes, data
+       sample before the peak at ss_hot).
      - demod rows over nine runs at eight carrier phases, and ss_hot at 0 and 315 degrees outside CI
-       (README). hold_sampling_phase (own row, 80 to 100 degrees) is missed at ss_hot and stands in
-       signoff/pending.
+       (README). hold_sampling_phase (own row, 80 to 100 degrees) is met at every corner.
    * - D3-3
      - ss_hot, phase 135: the code turned three codes after reset and then walked about 20 codes;
        the demod measurement took the first turn as lock and counted 39 to 48 errors.
@@ -227,11 +228,13 @@ runs named in the README's table of results.
    * - D3-5
      - limiter_duty ran at tt only, with latch stand-ins whose gates sat on a fixed bias.
      - moderate
-     - A bench that drives the phase detector itself and slides its clocks once across the carrier,
-       so each latch's offset, kickback and regeneration enter, with ten seeds at every corner;
-       and the limiter's output AC-coupled to the latches. Neither is on main yet.
-     - On branch helper-limiter: 15.0, 17.7, 12.7 and 11.8 degrees at tt, ss_hot, ss_cold and
-       ff_cold against 10; the latches' own decision offsets set the rest (design notes). Pending.
+     - limiter_duty drives the phase detector itself and slides its clocks once across the
+       carrier, so each latch's offset, kickback and regeneration enter, with ten seeds at every
+       corner. The limiter's output AC-coupled to the latches and a fourth gain stage were tried
+       and not taken.
+     - limiter_duty (own row, every corner): missed, with the latches' own decision offset the
+       larger part (design notes, duty-cycle error as the latches take it). Pending with three
+       attempts.
    * - D3-6
      - CI took 268 CPU minutes on the reviewing host against the project's 200.
      - serious

@@ -202,7 +202,8 @@ def run(mode: str, side: int, input_vpp: float, predicted: float, folder: Path) 
 
 
 def predictions(text: str) -> dict[str, float]:
-    """Lock codes by corner, or by corner and input amplitude, written as tt=13.5,tt/0.8=7.5."""
+    """Lock codes by corner, or by corner and start side or input amplitude, written as
+    tt=13.5,tt/-1=12.5,tt/0.8=7.5."""
     table = {}
     for item in text.split(","):
         name, _, value = item.partition("=")
@@ -211,6 +212,15 @@ def predictions(text: str) -> dict[str, float]:
         except ValueError:
             raise argparse.ArgumentTypeError(f"not a corner=code pair: {item!r}") from None
     return table
+
+
+def predicted(table: dict[str, float], corner: str, side: int, input_vpp: float) -> float:
+    """The lock predicted for a run: by corner and start side (tt/-1, tt/+1), by corner and
+    amplitude (tt/0.8), or by corner alone."""
+    for name in (f"{corner}/{side:+d}", f"{corner}/{input_vpp:g}", corner):
+        if name in table:
+            return table[name]
+    raise KeyError(f"no lock code predicted for corner {corner}, side {side:+d}, {input_vpp:g} V")
 
 
 def sample() -> int:
@@ -226,7 +236,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["demod", *sorted(MODES)])
     parser.add_argument("--predicted", type=predictions,
-                        help="lock code predicted for each corner, or corner and amplitude, as tt=13.5,tt/0.8=7.5")
+                        help="lock code predicted for each corner, or corner and side or amplitude, as tt=13.5,tt/-1=12.5,tt/0.8=7.5")
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     side = int(float(os.environ.get("SIGNOFF_START_SIDE", "1")))
@@ -243,10 +253,7 @@ def main(argv=None) -> int:
         else:
             if args.predicted is None:
                 raise KeyError(f"{args.mode} needs --predicted")
-            key = next((name for name in (f"{corner}/{input_vpp:g}", corner) if name in args.predicted), None)
-            if key is None:
-                raise KeyError(f"no lock code predicted for corner {corner} at {input_vpp:g} V")
-            figures = run(args.mode, side, input_vpp, args.predicted[key], folder)
+            figures = run(args.mode, side, input_vpp, predicted(args.predicted, corner, side, input_vpp), folder)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"{args.mode}: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,15 @@ def test_predictions_by_corner():
             lockrun.predictions(garbled)
 
 
+def test_prediction_by_side_then_amplitude_then_corner():
+    table = {"tt": 12.0, "tt/-1": 11.5, "tt/0.8": 13.0}
+    assert lockrun.predicted(table, "tt", -1, 0.05) == 11.5
+    assert lockrun.predicted(table, "tt", 1, 0.05) == 12.0
+    assert lockrun.predicted(table, "tt", 1, 0.8) == 13.0
+    with pytest.raises(KeyError):
+        lockrun.predicted(table, "ss_hot", 1, 0.05)
+
+
 def fake_measure(offsets):
     """A measure() that reports the given start offsets in turn and records its starts."""
     calls = []
