@@ -100,7 +100,10 @@ Capture window under clock duty-cycle errors
    design review, because at 75 degrees from lock the data sample falls 15 degrees from a
    crossing. DETFF2 then regenerates slowly, and SQ reaches DETFF3 through its buffer 152 ps after
    the data clock, against 98 ps at 30 degrees. The data clock's buffer, which drives five pairs,
-   adds 11 ps of skew (build/work/lock/detector).
+   adds 11 ps of skew (build/work/lock/detector). With the three-stage clock buffers the smaller
+   margin at ss_hot is 46 degrees (91 ps of hold margin, clean-clone CI run at 0a09923). The
+   worst interpolator_duty is now 17.7 degrees, above the 9.54 that the bench applies, and the
+   bench has not been run at that error (signoff/pending).
 
 Captures at phase flips
    When every capture was judged, four captures at tt read the wrong sign 0.5 to 0.65 ns after a
@@ -199,9 +202,22 @@ Limit cycle of 13 codes at ss_hot, 20 mVpp
    against 90. The run counts no error, and hold_start and hold_errors are met. The cause is not
    yet found. The run shares the corner and amplitude of the latches' partly steered clocks
    (previous note). With the three-stage clock buffer the same run spans 6 codes over 69 ns and
-   leaves its locked mean by 4.37 codes (build/work/clock/a1_hold_sshot_20). The acquisition runs
-   at ss_hot have not been run again, so the budget keeps its figure until the next whole run,
-   and the margin stands in signoff/pending.
+   leaves its locked mean by 4.37 codes (build/work/clock/a1_hold_sshot_20), and in the clean-clone
+   CI run at 0a09923 no acquisition or hold run at ss_hot leaves its mean by more. The limit cycle
+   line at ss_hot is 33.1 degrees there. The budget at ss_hot is still overdrawn, by the duty-cycle
+   lines (next note).
+
+Duty-cycle lines after the clock buffer
+   With the clock buffer of three stages in the detector, the interpolator's benches load it with
+   that buffer, and interpolator_duty reads the duty cycle at its output. The gain stages' own
+   offsets are then in the figure, and the added devices change the order of the mismatch draws,
+   so every sample is a new draw. interpolator_duty rose to 17.7 degrees at ss_hot sample 1, 8.7
+   at tt sample 1 and 10.0 at ss_cold sample 1 (clean-clone CI run at 0a09923). limiter_duty,
+   which now takes the limited carrier as the latches take it, gives 3 sigma of 23.2 to 28.9
+   degrees. The budget sums to 96.3 degrees at tt and 121.6 at ss_hot against 90, and both
+   margins stand in signoff/pending with the two rows. The latches' and the clock buffers' input
+   offsets are the next cause to remove, for example by pairs sized for matching or an offset
+   trim, which would need its own loop.
 
 Interpolator
 ------------

@@ -238,10 +238,13 @@ runs named in the README's table of results.
    * - D3-6
      - CI took 268 CPU minutes on the reviewing host against the project's 200.
      - serious
-     - The sweep steps its codes in one transient, and the demodulator's configuration simulates
-       the interpolator with its fingers merged (design notes, CI time).
-     - README, CI time: the clean-clone run at dd138a3 took 84.3% of bf1f6db's CPU time back to
-       back; 75% is not met, and its interleaved pairs were not run. Pending (ci_time).
+     - The sweep steps its codes in one transient, the demodulator's configuration simulates the
+       interpolator with its fingers merged, and the model bench takes its sweep and duty-cycle
+       draws from the runs of interpolator_sweep and limiter_duty (design notes, CI time).
+     - README, CI time: interleaved clean-clone runs at the end of the work on every
+       carrier phase put 0a09923's first run at 92.0% of the mean of bf1f6db's two, against 75%. Runs are now shared
+       between the model bench and the benches that it repeated, but limiter_duty as the latches
+       take it and the three-stage clock buffers cost more. Pending (ci_time).
    * - D3-7
      - ss_hot, phases 0 and 180: one error each, at the last bit of a 180 ns record.
      - moderate
@@ -253,5 +256,7 @@ runs named in the README's table of results.
      - to be shown
      - detector_window runs the detector with both clocks' high times 9.54 degrees long and short,
        and judges every capture for each data polarity.
-     - detector_window (own rows, every corner): no wrong sign; the window that remains is 31
-       degrees (62 ps) at ss_hot (design notes, capture window under clock duty-cycle errors).
+     - detector_window (own rows, every corner): no wrong sign; the smaller margin at ss_hot is
+       46 degrees (91 ps) with the three-stage clock buffers (design notes, capture window under
+       clock duty-cycle errors). The bench applies 9.54 degrees, below the 17.7 that
+       interpolator_duty now reads, and stands in signoff/pending for that.

@@ -30,7 +30,8 @@ seizecarrier is a hard-decision BPSK demodulator for a SKY130 home-network modem
 three-stage CML limiter squares the carrier, and a half-rate bang-bang phase detector samples it
 at its zero crossings and at its peaks, where the sign of the sample is the data. Two
 current-steering interpolators with 16 arctangent-weighted units per quadrant place the detector's
-clocks in 64 steps of 5.625 degrees, the edge clock one quadrant ahead of the data clock. A
+clocks in 64 steps of 5.625 degrees, the edge clock one quadrant ahead of the data clock, and
+three-stage clock buffers swing the detector's latch clocks fully at every corner. A
 controller clocked at 175 MHz steps the code by one on the majority of its last three early/late
 samples. A replica-biased bias sets every CML swing, and CML-to-CMOS converters deliver the
 half-rate data and early/late streams."""

@@ -8,7 +8,8 @@ its peaks, where the sign of the sample is the data. Two phase interpolators, wh
 quadrant are weighted to the arctangent law and driven by slow, low-swing clocks, place the
 sampling clocks in 64 steps of 5.625 degrees. Each interpolator's gain stage is AC-coupled to its
 output stage, so that the offsets of its units, buffers and gain stage, which move with the code,
-never reach the clock. A small SystemVerilog controller steps the code by
+never reach the clock, and each clock reaches the detector's latches through a three-stage clock
+buffer that swings them fully at every corner. A small SystemVerilog controller steps the code by
 one on the majority of its last three early/late samples.
 
 ```
@@ -36,7 +37,7 @@ one on the majority of its last three early/late samples.
 ## Results
 
 Figures are the worst over the corners and samples that each row runs, from the whole `signoff run` of
-the clean-clone `.ci/run` at commit 96d154a on this host (8 cores); the run at c216a8a gave every row the same figure. In every row the interpolator is its
+the clean-clone `.ci/run` at commit 0a09923 on this host (8 cores). In every row the interpolator is its
 extracted layout (capacitance only, with parallel fingers merged in the demodulator's configuration); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
@@ -45,25 +46,25 @@ figure.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 51 | tt, carrier phase 90 | met |
-| power | at most 60 mW | 43.4 mW | tt | met |
-| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 28 in 58, and at least 51 bits | tt sample 2 (0 errors in the other 7 runs), ss_hot sample 2 | errors missed, pending; bits met |
-| acquire_excursion | at most 6 codes | 4.19 | ss_hot, start below | met |
+| demod_typ_errors, demod_typ_bits | 0 errors in at least 48 bits | 0 in 50 | tt, carrier phase 90 | met |
+| power | at most 60 mW | 49.0 mW | tt | met |
+| demod_corners_errors, demod_corners_bits | 0 errors in at least 48 bits | 0 in 49 | all 8 runs, tt sample 1 | met |
+| acquire_excursion | at most 6 codes | 5.13 | tt, start above | met |
 | acquire_errors, acquire_bits | 0 errors in at least 48 bits | 0 in 53 | all 8 runs | met |
-| acquire_start | at least 14 codes | 14.5 | tt, start below | met |
+| acquire_start | at least 14 codes | 14.29 | ss_hot, start below | met |
 | hold_errors, hold_bits | 0 errors in at least 48 bits | 0 in 52 | all 8 runs, 20 and 800 mVpp | met |
-| hold_start | at most 2 codes | 0.94 | ss_hot, 20 mVpp | met |
+| hold_start | at most 2 codes | 1.0 | ff_cold, 800 mVpp | met |
 | interpolator_min_step | at least 1.5 deg | 5.14 | ss_cold | met, extracted |
-| interpolator_max_step | at most 10 deg | 6.28 | ss_hot | met, extracted |
-| interpolator_inl | at most 6 deg (stretch 3) | 1.27 | ff_cold | met, extracted, stretch met |
-| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.69 at tt (3.60 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.76 at tt (7.52 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| interpolator_inl_mismatch | at most 6 deg, 2 samples | 2.17 at tt (2.65 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.27 | ff_cold | met, extracted |
+| interpolator_max_step | at most 10 deg | 6.26 | ss_hot | met, extracted |
+| interpolator_inl | at most 6 deg (stretch 3) | 1.18 | ff_cold | met, extracted, stretch met |
+| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.74 at tt (3.51 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.71 at tt (7.57 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_inl_mismatch | at most 6 deg, 2 samples | 2.10 at tt (2.67 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.18 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
 | bias_startup | at most 2 us | 0 | every corner | met |
-| model_inl_agreement | at most 1.5 deg | 0.95 | ss_hot | met, model against extracted |
+| model_inl_agreement | at most 1.5 deg | 1.05 | ss_cold | met, model against extracted |
 | model_errors, model_bits (stretch) | 0 errors in at least 100,000 bits at 20 mVpp | 0 in 100,000 | every corner | met, model |
 | controller_bench, controller_bench_checks | 0 failures in at least 1,000 checks | 0 in 1,222 | logic | met |
 | controller_reset | no unknown output after reset | 0 | logic | met |
@@ -72,13 +73,13 @@ figure.
 | controller_routing | no detailed-route violation | 0 | routed | met |
 | limiter_gain, limiter_gain_margin (own rows) | at least 26 and 28 dB | 29.99 | ss_hot | met |
 | limiter_boost_loop_gain (own row) | at most 0.7 | 0.662 | ff_cold | met |
-| limiter_duty (own row) | at most 10 deg, 3 sigma | 6.66 | 20 seeds at tt | met (every corner with the latches as load: not built, pending) |
-| demod_typ_lock_time, demod_lock_time (own rows) | lock at most 150 ns after reset | 135.5 ns | ss_hot sample 1 | met |
-| demod_typ_lock_excursion, demod_lock_excursion (own rows) | at most 6 codes from the lock after it | 8.5 | tt sample 2 | missed, pending |
-| hold_sampling_phase (own row) | median sampling phase 80 to 100 deg | 65.4 | ss_hot, 800 mVpp | missed, pending |
+| limiter_duty (own row) | at most 10 deg, 3 sigma, as the latches take it | 28.9 (23.2 at tt, 18.3 at ss_cold, 17.5 at ff_cold) | 10 seeds at ss_hot | missed, pending |
+| demod_typ_lock_time, demod_lock_time (own rows) | lock at most 150 ns after reset | 118.3 ns | tt sample 2, ff_cold sample 1 | met |
+| demod_typ_lock_excursion, demod_lock_excursion (own rows) | at most 6 codes from the lock after it | 4.5 | ss_cold sample 1 | met |
+| hold_sampling_phase (own row) | median sampling phase 80 to 100 deg | 83.1 (84.3 at ss_hot) | ff_cold, 20 mVpp | met |
 | model_noise_gain (own row) | at most 0.5 dB | 0.001 dB | ss_cold | met |
 | detector_window, detector_window_points (own rows) | 0 wrong of 40 points | 0 of 40 | every corner | met |
-| interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 9.54 | ss_hot sample 2 | missed, pending |
+| interpolator_duty (own row) | at most 8.3 deg, 2 samples at every corner | 17.7 (8.7 at tt, 10.0 at ss_cold) | ss_hot sample 1 | missed, pending |
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
@@ -87,17 +88,20 @@ both samples at every corner, and the figures in brackets are the worst of those
 meet the same limits.
 
 The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
-interpolator_duty, met at every corner and sample at its former 39 degrees, now holds what the
-sampling-phase budget leaves for it at ss_hot, 8.3 degrees, and misses it there (9.54 degrees, ss_hot
-sample 2), so it stands in signoff/pending. The budget's limiter-noise line is now referred to the pins
-(design review D3-4), and the row is not loosened.
+interpolator_duty now reads the duty cycle at the output of the three-stage clock buffer that drives
+the latches, and misses the 8.3 degrees that the sampling-phase budget leaves for it at ss_hot sample 1
+(17.7 degrees), tt sample 1 (8.7) and ss_cold sample 1 (10.0), so it stands in signoff/pending.
+limiter_duty now takes the duty cycle as the detector's data latches act on it, ten seeds at every
+corner (design review D3-5). It misses its 10 degrees at every corner, mostly from the latches' own
+decision offset, and stands in signoff/pending with three attempts. Neither row is loosened.
 
 The demodulator's configuration simulates the interpolator's extraction with its parallel fingers merged
-(design notes, CI time), which gives every mismatch sample a new draw of the same statistics. Every demod
-run of CI starts from reset at a carrier phase set by its corner and sample, and lock is measured as a
-receiver sees it (whole demodulator from reset, below). One run, tt sample 2 at 157.5 degrees, dithers
-near the detector's unstable point after reset and leaves the lock that the band test finds, and at
-ss_hot the data sample lies 17 to 30 degrees before the carrier's peak; both stand in signoff/pending.
+(design notes, CI time), which gives every mismatch sample a new draw of the same statistics. The clock
+buffers' devices also change the order in which mismatch is drawn, so every sample is a new draw since
+the runs at c216a8a. Every demod run of CI starts from reset at a carrier phase set by its corner and
+sample, and lock is measured as a receiver sees it (whole demodulator from reset, below). Every run locks
+within 119 ns of reset and counts no error after its lock, and the hold runs' median data sample lies
+83 to 93 degrees after the carrier's crossing at every corner (90 is the peak).
 
 In every demod run the late tap was also read at 16 phases spread over one carrier period after each
 controller clock edge (figures late_phase_disagreements and late_cycles_read). A tap that passed the
@@ -125,17 +129,20 @@ come from operating points, and the harmonics and delays from short transients a
 extracted interpolator at the same corner (benches/model_units.sp and model_drive.sp). The detector is a
 bang-bang decision whose jitter is the limiter's output noise from .noise (benches/model_noise.sp), referred
 to its input by the gain at the carrier and taken at the zero crossing of a 20 mVpp carrier. ngspice has
-no periodic noise analysis, so this is an estimate. The duty-cycle error is 3 sigma of ten fixed-seed
-mismatch runs of the limiter_duty deck. The loop is the controller's exact sequence, and each bit is the
-data sample nearest its centre with the bit clock at 4/9 of the carrier.
+no periodic noise analysis, so this is an estimate. The duty-cycle error is 3 sigma (three times the rms)
+of ten fixed-seed mismatch runs of the limiter_duty deck, which takes the duty cycle as the detector's
+data latches act on it, so their decision offsets are in it. The model bench takes those runs and the
+nominal sweep from the limiter_duty and interpolator_sweep benches of the same sign-off run
+(seizecarrier/shared.py). The loop is the controller's exact sequence, and each bit is the data sample
+nearest its centre with the bit clock at 4/9 of the carrier.
 
 `make model` runs the `model` bench at every corner: the block runs, the model, and the 64-code sweep of
-the extracted interpolator that the model is held to. With the coupled output stage its INL agreed with
-the extracted sweep within 0.88, 0.93, 0.90 and 0.92 degrees at tt, ss_hot, ss_cold and ff_cold, and it
-counted no error over 100,000 bits at 20 mVpp at any corner (`signoff sim signoff/seizecarrier.toml model`
-at dc81941, build/work/model1). The drive runs start from balanced clocks, as the sweep does, so that the
-coupling starts empty. Its limit cycle at tt spans 7 codes over 80 ns, and the hold runs of CI at tt
-span 8 codes over 91 ns (20 mVpp) and 7 codes over 80 ns (800 mVpp).
+the extracted interpolator that the model is held to. In the clean-clone CI run at 0a09923 its INL
+agreed with the extracted sweep within 0.88, 1.00, 1.05 and 0.97 degrees at tt, ss_hot, ss_cold and
+ff_cold, and it counted no error over 100,000 bits at 20 mVpp at any corner. The drive runs start from
+balanced clocks, as the sweep does, so that the coupling starts empty. Its limit cycle spans 7 codes over
+80 ns at every corner, and the hold runs of the same CI run at tt span 6 codes over 69 ns (20 mVpp) and
+7 codes over 80 ns (800 mVpp).
 
 `make budget` prints the sampling-phase budget of each corner from the folder of the last whole sign-off
 run: INL and half the largest step, the worst of the corner's extracted sweeps with and without mismatch,
@@ -144,12 +151,14 @@ ratio, 7 sigma of the estimated noise, the limiter's 3-sigma duty-cycle error, t
 duty-cycle error (half the worst code's for each of the edge and data clocks, so the worst code's whole
 figure) and the worst edge-to-data clock skew of the demod runs. The limit cycle is the largest
 excursion of the code from its locked mean over the corner's acquisition and hold runs, at that largest
-step. From the clean-clone CI run at 96d154a the sums are 64.7, 101.4, 67.1 and 54.5 degrees at tt,
-ss_hot, ss_cold and ff_cold of the 90 that a hard decision can lose: the budget is overdrawn by 11.4
-degrees at ss_hot, where the limit cycle alone takes 53.1 degrees (7.06 codes in the hold run at 20 mVpp,
-against four in the model's loop). The noise line, now referred to the pins, is 16.1 degrees there
-(30.6 before). The ss_hot margin stands in signoff/pending. `make datasheet` writes doc/datasheet.md and its
-plots from the same folder.
+step. From the clean-clone CI run at 0a09923 the sums are 96.3, 121.6, 89.0 and 76.5 degrees at tt,
+ss_hot, ss_cold and ff_cold of the 90 that a hard decision can lose, so the budget is overdrawn by 6.3
+degrees at tt and 31.6 at ss_hot. The limiter's duty-cycle error as the latches take it is the largest
+line (32.4 degrees at tt and 39.6 at ss_hot, three times the rms of ten draws), and the interpolator's
+comes next at ss_hot (17.7). With the latches' clocks at full swing the limit cycle at ss_hot fell from
+7.06 to 4.37 codes (33.1 degrees) and the edge-to-data skew to at most 17 ps under mismatch. Both margins
+stand in signoff/pending with limiter_duty and interpolator_duty, the rows whose items break them.
+`make datasheet` writes doc/datasheet.md and its plots from the same folder.
 
 ## Controller
 
@@ -225,21 +234,24 @@ code 16, with balanced clocks, and sets code 0 before the clocks start.
 
 | corner and sample | INL (deg) | smallest step (deg) | largest step (deg) | duty-cycle error, worst code (deg) | third harmonic, summing node (%) |
 |---|---|---|---|---|---|
-| tt | 1.17 | 5.24 | 6.14 | 0.3 | 1.76 |
-| tt sample 1 | 1.90 | 4.79 | 6.49 | 1.3 | 1.76 |
-| tt sample 2 | 2.17 | 4.69 | 6.76 | 4.6 | 1.75 |
-| ss_hot | 1.03 | 5.24 | 6.28 | 0.5 | 1.54 |
-| ss_hot sample 1 | 2.48 | 3.68 | 7.00 | 4.0 | 1.54 |
-| ss_hot sample 2 | 2.65 | 3.60 | 7.52 | 9.5 | 1.54 |
-| ss_cold | 0.97 | 5.14 | 6.12 | 0.5 | 1.56 |
-| ss_cold sample 1 | 2.01 | 3.98 | 6.72 | 2.7 | 1.57 |
-| ss_cold sample 2 | 2.58 | 4.03 | 7.17 | 5.6 | 1.55 |
-| ff_cold | 1.27 | 5.14 | 6.10 | 0.2 | 2.03 |
-| ff_cold sample 1 | 1.52 | 5.04 | 6.20 | 1.1 | 2.04 |
-| ff_cold sample 2 | 2.34 | 4.89 | 6.52 | 2.6 | 2.02 |
+| tt | 1.04 | 5.24 | 6.07 | 0.3 | 1.75 |
+| tt sample 1 | 1.74 | 4.74 | 6.46 | 8.7 | 1.75 |
+| tt sample 2 | 2.10 | 4.74 | 6.71 | 3.1 | 1.73 |
+| ss_hot | 0.99 | 5.19 | 6.26 | 0.6 | 1.56 |
+| ss_hot sample 1 | 2.50 | 3.58 | 7.04 | 17.7 | 1.56 |
+| ss_hot sample 2 | 2.67 | 3.51 | 7.57 | 7.5 | 1.55 |
+| ss_cold | 0.88 | 5.14 | 6.12 | 0.5 | 1.56 |
+| ss_cold sample 1 | 1.94 | 3.93 | 6.68 | 10.0 | 1.57 |
+| ss_cold sample 2 | 2.52 | 3.98 | 7.12 | 4.4 | 1.56 |
+| ff_cold | 1.18 | 5.16 | 6.07 | 0.8 | 1.99 |
+| ff_cold sample 1 | 1.45 | 5.04 | 6.15 | 7.1 | 2.00 |
+| ff_cold sample 2 | 2.27 | 4.91 | 6.44 | 3.2 | 1.98 |
 
-These are CI's own sweeps, from the clean-clone CI run at dd138a3, on the merged-finger netlist. On
-Magic's netlist finger by finger (`signoff sim signoff/seizecarrier.toml interpolator_sweep` at commit
+These are CI's own sweeps, from the clean-clone CI run at 0a09923, on the merged-finger netlist, with the
+three-stage clock buffer as the load, so the duty-cycle error holds that buffer's own offsets too. With
+the former single-stage buffer as the load (clean-clone CI run at dd138a3, other draws) the worst
+duty-cycle error was 9.5 degrees (ss_hot sample 2), and the INL and steps were within 0.2 degree of
+those above. On Magic's netlist finger by finger (`signoff sim signoff/seizecarrier.toml interpolator_sweep` at commit
 dc81941, build/work/sw_all4, other draws of the same statistics) the worst figures over every corner and
 sample were an INL of 2.22 degrees, steps of 2.89 to 7.80 degrees and a duty-cycle error of 14.5 degrees
 (ss_hot sample 1). Before the change, CI's sweeps of the drawn cell at bf1f6db gave at ss_hot
@@ -260,7 +272,7 @@ gain stage). That is more than the 0.1 degree that the stepped sweep was to keep
 | ff_cold | 1.26 / 1.27 | 5.16 / 5.14 | 6.09 / 6.10 | -0.07 to 0.14 |
 
 The settled sweeps are a copy of the former deck with the balanced clocks and 8 ns runs (build/work/trial,
-percode runs at dc81941); they are not part of CI. The stepped sweep keeps within 0.1 degree of them at tt
+percode runs at dc81941), with the single-stage buffer as the load; they are not part of CI. The stepped sweep keeps within 0.1 degree of them at tt
 and ff_cold, and differs by up to 0.23 degree (smallest step, ss_cold) at the slow corners, where the
 coupling is slowest.
 
@@ -314,8 +326,9 @@ One draw of six counts 42 errors. In every run the code turns three codes after 
 about 14 codes to its lock, and the measurement counts bits from that first turn. In the failing draw the
 walk went four codes further (to code 48) and the data clock buffer was 36.4 ps slower than the edge
 buffer, so the data sample came within 21.5 degrees of a zero crossing during the walk. Lock is now
-measured as a receiver sees it (whole demodulator from reset, below); the data sample's place at ss_hot
-is not yet mended (design review D3-1).
+measured as a receiver sees it (whole demodulator from reset, below), and the three-stage clock buffers
+now put the data sample within 10 degrees of the peak at ss_hot (design review D3-1). These draws were
+not run again with the new buffers.
 
 ## Whole demodulator from reset at every carrier phase
 
@@ -331,44 +344,41 @@ carrier's peak).
 
 | run | carrier phase (deg) | lock after reset (ns) | lock code | excursion after lock (codes) | errors after lock | run length (ns) | sampling phase, median (10th percentile) (deg) | skew (ps) | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 90 | 26.9 | 63.36 | 5.64 | 0 in 51 | 130 | 82.8 (64.8) | 11.1 | 43.4 |
-| tt sample 1 | 22.5 | 84.0 | 11.50 | 3.50 | 0 in 54 | 190 | 89.4 (72.3) | 1.9 | 42.8 |
-| tt sample 2 | 157.5 | 15.5 | 63.50 | 8.50 | 28 in 58 | 130 | 152.2 (112.8) | 10.9 | 44.1 |
-| ss_hot sample 1 | 135 | 135.5 | 50.36 | 4.36 | 0 in 53 | 240 | 72.7 (52.5) | -4.4 | 35.3 |
-| ss_hot sample 2 | 270 | 106.9 | 55.79 | 4.79 | 0 in 51 | 210 | 59.7 (37.5) | 10.2 | 36.3 |
-| ss_cold sample 1 | 0 | 101.2 | 15.50 | 3.50 | 0 in 55 | 210 | 103.8 (86.7) | 5.0 | 36.0 |
-| ss_cold sample 2 | 225 | 55.5 | 7.36 | 3.36 | 0 in 52 | 160 | 100.6 (81.6) | 9.1 | 37.3 |
-| ff_cold sample 1 | 337.5 | 95.5 | 57.36 | 4.36 | 0 in 52 | 200 | 96.7 (79.0) | 5.3 | 52.9 |
-| ff_cold sample 2 | 202.5 | 135.5 | 17.50 | 3.50 | 0 in 52 | 240 | 97.9 (81.8) | 7.7 | 54.7 |
+| tt | 90 | 89.8 | 58.36 | 4.36 | 0 in 50 | 190 | 90.4 (70.5) | -0.5 | 49.0 |
+| tt sample 1 | 22.5 | 49.8 | 5.50 | 3.50 | 0 in 49 | 150 | 85.9 (69.1) | 2.0 | 48.3 |
+| tt sample 2 | 157.5 | 118.3 | 13.50 | 3.50 | 0 in 50 | 220 | 84.8 (65.2) | 6.7 | 49.8 |
+| ss_hot sample 1 | 135 | 84.0 | 13.50 | 3.50 | 0 in 53 | 190 | 88.0 (68.1) | 3.7 | 39.9 |
+| ss_hot sample 2 | 270 | 112.6 | 53.21 | 3.21 | 0 in 54 | 220 | 84.7 (71.6) | 17.3 | 41.0 |
+| ss_cold sample 1 | 0 | 61.2 | 7.50 | 4.50 | 0 in 55 | 170 | 93.3 (74.8) | 1.7 | 40.9 |
+| ss_cold sample 2 | 225 | 15.5 | 0.50 | 4.50 | 0 in 58 | 130 | 97.7 (77.0) | 6.0 | 42.3 |
+| ff_cold sample 1 | 337.5 | 118.3 | 52.50 | 3.50 | 0 in 50 | 220 | 92.2 (76.1) | 1.0 | 59.8 |
+| ff_cold sample 2 | 202.5 | 95.5 | 12.64 | 4.36 | 0 in 52 | 200 | 91.1 (73.3) | 3.3 | 61.8 |
 
-These are CI's own runs, from the clean-clone CI run at 96d154a. Every run but one locks within 150 ns of
-reset and counts no error after its lock. At tt sample 2 (157.5 degrees) the reset code lies 12 codes
-from the lock, near the detector's unstable point: the code dithered between codes 1 and 3 until 58 ns
-and then walked down, and the band test took the dither as a lock because the slow walk stayed within six
-codes of its mean for 80 ns. The code left it by 8.5 codes at 127 ns and 28 of 58 bits after it were
-wrong, so demod_corners_errors and demod_lock_excursion stand in signoff/pending (its sampling phase is read
-from that lock, through the walk). At ss_hot the median data sample falls 17 and 30 degrees before the
-peak (72.7 and 59.7 degrees), and at the other corners 83 to 104 degrees.
+These are CI's own runs, from the clean-clone CI run at 0a09923. Every run locks within 119 ns of reset,
+keeps within 4.5 codes of its lock and counts no error after it, and its median data sample lies 85 to 98
+degrees after the carrier's crossing. With the three-stage clock buffers the locks moved 4 to 7 codes, so
+the runs start from other places against their locks than at c216a8a. tt sample 2 at 157.5 degrees, which
+dithered near the detector's unstable point there and counted 28 errors, now walks straight to its lock.
+The power row is held at tt (49.0 mW); the ff_cold runs draw up to 61.8 mW.
 
 The phases of the design review's table that had failed, run once outside CI at ss_hot with CI's two
 draws and without mismatch (`signoff sim signoff/seizecarrier.toml demod --corner ss_hot --samples 2 --at
-carrier_phase=0,315`, build/work/lock/phases_extra):
+carrier_phase=0,315` at 397f9cd, which has the circuit of 0a09923, build/work/lock/phases15):
 
-| run | lock after reset (ns) | lock code | errors after lock | sampling phase, median (10th percentile) (deg) | skew (ps) |
-|---|---|---|---|---|---|
-| ss_hot, phase 0 | 61.2 | 8.50 | 0 in 55 | 63.4 (47.2) | 12.6 |
-| ss_hot, phase 0, sample 1 | 61.2 | 8.50 | 0 in 55 | 65.3 (46.2) | -6.0 |
-| ss_hot, phase 0, sample 2 | 66.9 | 10.21 | 0 in 51 | 69.1 (57.9) | 8.4 |
-| ss_hot, phase 315 | 129.8 | 49.50 | 0 in 49 | 67.4 (51.0) | 12.5 |
-| ss_hot, phase 315, sample 1 | no lock within 255 ns | | | | |
-| ss_hot, phase 315, sample 2 | 135.5 | 50.50 | 0 in 53 | 72.5 (52.2) | 9.0 |
+| run | lock after reset (ns) | lock code | excursion after lock (codes) | errors after lock | sampling phase, median (10th percentile) (deg) | skew (ps) |
+|---|---|---|---|---|---|---|
+| ss_hot, phase 0 | 49.8 | 5.50 | 3.50 | 0 in 49 | 88.6 (72.5) | -1.1 |
+| ss_hot, phase 0, sample 1 | 49.8 | 4.64 | 4.36 | 0 in 49 | 82.1 (63.0) | 5.2 |
+| ss_hot, phase 0, sample 2 | 38.3 | 3.64 | 3.36 | 0 in 50 | 75.6 (64.1) | 16.4 |
+| ss_hot, phase 315 | 101.2 | 15.36 | 3.36 | 0 in 55 | 97.7 (80.9) | -0.7 |
+| ss_hot, phase 315, sample 1 | 101.2 | 13.64 | 4.36 | 0 in 55 | 88.7 (70.6) | 3.8 |
+| ss_hot, phase 315, sample 2 | 112.6 | 15.64 | 4.64 | 0 in 54 | 94.4 (79.7) | 14.2 |
 
-At phase 315, sample 1, the code went up to code 7 after reset, the wrong way, and then walked 25 codes
-down to its first lasting turn at 201 ns, 181 ns after reset, past the 150 ns that the lock-time rows
-allow. At one code a controller period a start on the wrong side of the detector's unstable point
-costs up to about 180 ns, so this case stands in signoff/pending. Every other run locks within 150 ns
-and counts no error after its lock. At ss_hot the data clock samples 17 to 27 degrees before the peak
-at every phase (design notes, data sample before the peak at ss_hot).
+Every run locks within 113 ns of reset and counts no error after its lock. Sample 1 at 315 degrees,
+which had gone the wrong way after reset and locked only 181 ns after it with the single-stage buffers
+(build/work/lock/phases_extra), now starts on the lock's side of the unstable point. A start on the wrong
+side still costs up to about 180 ns at one code a controller period, and no faster first acquisition is
+built into the controller.
 
 ## Crossed corners
 
@@ -392,6 +402,9 @@ detector_sign and limiter_duty take two mismatch samples there. Every row held a
 The runs were made with the commands of `make crossed` on this host: converter_pulse, bias_loop and
 bias_startup at commit 196e3c3, the others at a102112, with the interpolator still schematic
 (build/crossed/static, blocks and mismatch). The extracted interpolator was not swept at the crossings.
+They were not run again after limiter_duty began to take the duty cycle as the latches act on it and
+after the clock buffers became three stages, so the limiter_duty and detector_sign lines describe the
+former bench and detector.
 
 ## Use
 
@@ -430,6 +443,29 @@ the interpolator (about 10 s).
 | detector_sign, one sample at tt: TMAX 20 ps with alterparam, then TMAX 100 ps with alter | 28.9, 19.1 |
 | interpolator_sweep at ss_hot, extracted, its deck alone, each code its own transient run to 2.8 ns (an earlier deck; codes later ran to 4.2 ns, and are now stepped in one transient) | 63 |
 | demod, acquire and hold at every corner and sample, 26 runs on 8 cores (`make corners` section) | 6,034 |
+
+Two interleaved pairs of clean-clone `.ci/run`s were made back to back on this host at the end of the
+work on every carrier phase, with nothing else running: bf1f6db (beside a copy of ../shared that holds
+its own limits), 0a09923, bf1f6db, 0a09923. Each began in a fresh clone with an empty HOME.
+
+| run | wall (min) | CPU s (user plus system) | CPU minutes |
+|---|---|---|---|
+| bf1f6db, first | 38.7 | 16,438 | 274 |
+| 0a09923, first | 40.8 | 16,566 | 276 |
+| bf1f6db, second | 48.4 | 19,578 | 326 |
+| 0a09923, second | not finished at the stop | | |
+
+The first run of 0a09923 took 92.0% of the mean of bf1f6db's two runs and 100.8% of the bf1f6db run just
+before it, against the 75% that design review D3-6 asks for, and 276 CPU minutes against the project's
+200, so on 2 cores it would take about 138 minutes, past CI's 120. It exited 0 with SIGNOFF PASS for the
+interpolator, SIGNOFF OPEN for the demodulator and 203 unit tests passed. The second run of 0a09923 had
+not finished at the stop. The two runs of bf1f6db differ by 19%, which is why the means of pairs are
+compared. Since c216a8a (14,858 CPU s)
+the run has gained limiter_duty as the latches take it (40 runs of the phase detector with the limiter,
+where 20 runs of the limiter alone had taken about 220 CPU s), the three-stage clock buffers and dummy
+latches in every whole-circuit run and as the interpolator's load in all 20 sweeps, and it has lost the
+model bench's own sweep and duty-cycle draws, which it now takes from the other benches' runs, and every
+restart of an acquisition or hold run. The aim stays in signoff/pending (ci_time).
 
 The clean-clone `.ci/run` at dd138a3 (empty HOME, ../shared beside it), with the merged fingers, took 34.9
 minutes of wall time on 8 cores and 13,792 CPU seconds (230 CPU minutes, user plus system), and ended
