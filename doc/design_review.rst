@@ -241,8 +241,8 @@ runs named in the README's table of results.
      - The sweep steps its codes in one transient, the demodulator's configuration simulates the
        interpolator with its fingers merged, and the model bench takes its sweep and duty-cycle
        draws from the runs of interpolator_sweep and limiter_duty (design notes, CI time).
-     - README, CI time: interleaved clean-clone runs at the end of the work on every
-       carrier phase put 0a09923's first run at 92.0% of the mean of bf1f6db's two, against 75%. Runs are now shared
+     - README, CI time: two interleaved pairs of clean-clone runs at the end of the work on every
+       carrier phase put 0a09923 at 98.6% of bf1f6db's CPU time, against 75%. Runs are now shared
        between the model bench and the benches that it repeated, but limiter_duty as the latches
        take it and the three-stage clock buffers cost more. Pending (ci_time).
    * - D3-7

@@ -453,14 +453,13 @@ its own limits), 0a09923, bf1f6db, 0a09923. Each began in a fresh clone with an 
 | bf1f6db, first | 38.7 | 16,438 | 274 |
 | 0a09923, first | 40.8 | 16,566 | 276 |
 | bf1f6db, second | 48.4 | 19,578 | 326 |
-| 0a09923, second | not finished at the stop | | |
+| 0a09923, second | 46.9 | 18,943 | 316 |
 
-The first run of 0a09923 took 92.0% of the mean of bf1f6db's two runs and 100.8% of the bf1f6db run just
-before it, against the 75% that design review D3-6 asks for, and 276 CPU minutes against the project's
-200, so on 2 cores it would take about 138 minutes, past CI's 120. It exited 0 with SIGNOFF PASS for the
-interpolator, SIGNOFF OPEN for the demodulator and 203 unit tests passed. The second run of 0a09923 had
-not finished at the stop. The two runs of bf1f6db differ by 19%, which is why the means of pairs are
-compared. Since c216a8a (14,858 CPU s)
+0a09923 took 98.6% of bf1f6db's CPU time on the means of the two pairs, against the 75% that design
+review D3-6 asks for, and about 296 CPU minutes against the project's 200, so on 2 cores it would
+take about 148 minutes, past CI's 120. Both runs of 0a09923 exited 0 with SIGNOFF PASS for the
+interpolator, SIGNOFF OPEN for the demodulator and 203 unit tests passed. The two runs of bf1f6db
+differ by 19%, which is why the means of pairs are compared. Since c216a8a (14,858 CPU s)
 the run has gained limiter_duty as the latches take it (40 runs of the phase detector with the limiter,
 where 20 runs of the limiter alone had taken about 220 CPU s), the three-stage clock buffers and dummy
 latches in every whole-circuit run and as the interpolator's load in all 20 sweeps, and it has lost the
