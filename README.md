@@ -459,7 +459,9 @@ its own limits), 0a09923, bf1f6db, 0a09923. Each began in a fresh clone with an 
 review D3-6 asks for, and about 296 CPU minutes against the project's 200, so on 2 cores it would
 take about 148 minutes, past CI's 120. Both runs of 0a09923 exited 0 with SIGNOFF PASS for the
 interpolator, SIGNOFF OPEN for the demodulator and 203 unit tests passed. The two runs of bf1f6db
-differ by 19%, which is why the means of pairs are compared. Since c216a8a (14,858 CPU s)
+differ by 19%, which is why the means of pairs are compared. No demod run alone was made beside these
+runs; against the last one (207 CPU s at 608cfe9, build/work/demod_alone14, on the former clock buffers)
+the mean of 0a09923's two runs is 86 times. Since c216a8a (14,858 CPU s)
 the run has gained limiter_duty as the latches take it (40 runs of the phase detector with the limiter,
 where 20 runs of the limiter alone had taken about 220 CPU s), the three-stage clock buffers and dummy
 latches in every whole-circuit run and as the interpolator's load in all 20 sweeps, and it has lost the
