@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, from the requirements and the plan alone,
 by hand calculation and by working concrete cases through it. A second review of the plan added
 three cases (R2-1 to R2-3), a review of the first circuit five more (D2-1 to D2-5), and a review
-of the completed design nine more (D3-0 to D3-8). Each
+of the completed design ten more (D3-0 to D3-9). Each
 finding below gives the failing case, the fix, and the run that covers it. Status is that of the
 runs named in the README's table of results.
 
@@ -260,3 +260,9 @@ runs named in the README's table of results.
        46 degrees (91 ps) with the three-stage clock buffers (design notes, capture window under
        clock duty-cycle errors). The bench applies 9.54 degrees, below the 17.7 that
        interpolator_duty now reads, and stands in signoff/pending for that.
+   * - D3-9
+     - Bias start-up was given as 0 us without its 10 us supply ramp.
+     - minor
+     - README and datasheet state the ramp, and that lock counts from reset released with the bias
+       settled.
+     - Documents only, no run.

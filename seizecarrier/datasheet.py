@@ -124,6 +124,12 @@ WHERE = {
 }
 
 
+# the condition under which a row's figure holds, where the row's limit does not give it
+CONDITION = {
+    "bias_startup": "at the end of a 10 us supply ramp (a faster ramp settles later)",
+}
+
+
 def pending_rows() -> set[str]:
     path = ROOT / "signoff" / "pending"
     names = set()
@@ -159,7 +165,8 @@ def row_table(spec_folder: Path) -> str:
         if spec["name"] in pending:
             status += ", pending"
         where = WHERE.get(spec["name"], where)
-        lines.append((name, limit, f"{worst} {unit}".strip(), where, netlist_of(spec), status))
+        figure = " ".join(part for part in (worst, unit, CONDITION.get(spec["name"], "")) if part)
+        lines.append((name, limit, figure, where, netlist_of(spec), status))
     return markdown_table(("row", "limit", "worst", "where", "figure from", "status"), lines)
 
 
@@ -301,7 +308,9 @@ def write(run: Path, output: Path, name: str) -> str:
         "Each demod run starts from reset at 50 mVpp, at a carrier phase set by its corner and mismatch "
         "sample. Lock is the first turn of the code after which it keeps within six codes of its mean for "
         "80 ns, and errors are counted over the bits after it. The sampling phase is the data clock's "
-        "crossing after the limited carrier's, in degrees (90 is the carrier's peak).",
+        "crossing after the limited carrier's, in degrees (90 is the carrier's peak). Every run starts "
+        "from its operating point, so lock times count from the release of reset with the bias settled, "
+        "and reset is to be released only after the bias has started.",
         acquisition_section(spec_folder),
         "## Sampling-phase budget",
         "The data sample sits 90 degrees after the rising crossing that the loop tracks. The noise line is "

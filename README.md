@@ -63,7 +63,7 @@ figure.
 | extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.18 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
-| bias_startup | at most 2 us | 0 | every corner | met |
+| bias_startup | at most 2 us | 0 at the end of a 10 us supply ramp (a faster ramp settles later) | every corner | met |
 | model_inl_agreement | at most 1.5 deg | 1.05 | ss_cold | met, model against extracted |
 | model_errors, model_bits (stretch) | 0 errors in at least 100,000 bits at 20 mVpp | 0 in 100,000 | every corner | met, model |
 | controller_bench, controller_bench_checks | 0 failures in at least 1,000 checks | 0 in 1,222 | logic | met |
@@ -395,7 +395,7 @@ detector_sign and limiter_duty take two mismatch samples there. Every row held a
 | limiter_duty | limiter_duty (at most 10 deg, 3 sigma) | 4.31 deg of 2 samples | ff_high_passives_hot | met |
 | converter_pulse | converter_pulse_high, _low (614 to 814 ps) | 763.2 and 665.0 ps | ff_high_passives_hot | met |
 | bias_loop | bias_phase_margin (at least 45 deg) | 77.4 deg | sf_cold | met |
-| bias_startup | bias_startup (at most 2 us), bias_final_swing (270 to 330 mV) | 0 us, 292.2 mV | fs_hot | met |
+| bias_startup | bias_startup (at most 2 us), bias_final_swing (270 to 330 mV) | 0 us at the end of a 10 us supply ramp (a faster ramp settles later), 292.2 mV | fs_hot | met |
 | detector_sign | detector_sign, detector_sign_points | 0 wrong of 10, 2 samples | every crossing | met |
 | interpolator_sweep | min step, max step, INL (schematic) | 5.01, 6.61 and 1.78 deg | ss_low_passives_cold | met |
 

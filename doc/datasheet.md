@@ -92,7 +92,7 @@ Every row of the specification and the project's own rows, from the clean-clone 
 | demod_corners_errors | at most 0 | 0 bits | tt sample 1 | schematic, extracted interpolators | met |
 | demod_corners_bits | at least 48 | 49 bits | tt sample 1 | schematic, extracted interpolators | met |
 | bias_phase_margin | at least 45 | 78.71 deg | ff_cold | schematic | met |
-| bias_startup | at most 2 | 0 us | tt | schematic | met |
+| bias_startup | at most 2 | 0 us at the end of a 10 us supply ramp (a faster ramp settles later) | tt | schematic | met |
 | model_inl_agreement | at most 1.5 | 1.0501 deg | ss_cold | model, from block runs on the extracted interpolator | met |
 | model_errors_stretch (stretch) | at most 0 | 0 bits | tt | model, from block runs on the extracted interpolator | met (stretch) |
 | model_bits_stretch (stretch) | at least 100000 | 1e+05 bits | tt | model, from block runs on the extracted interpolator | met (stretch) |
@@ -123,7 +123,7 @@ Every row of the specification and the project's own rows, from the clean-clone 
 
 ## Acquisition from reset
 
-Each demod run starts from reset at 50 mVpp, at a carrier phase set by its corner and mismatch sample. Lock is the first turn of the code after which it keeps within six codes of its mean for 80 ns, and errors are counted over the bits after it. The sampling phase is the data clock's crossing after the limited carrier's, in degrees (90 is the carrier's peak).
+Each demod run starts from reset at 50 mVpp, at a carrier phase set by its corner and mismatch sample. Lock is the first turn of the code after which it keeps within six codes of its mean for 80 ns, and errors are counted over the bits after it. The sampling phase is the data clock's crossing after the limited carrier's, in degrees (90 is the carrier's peak). Every run starts from its operating point, so lock times count from the release of reset with the bias settled, and reset is to be released only after the bias has started.
 
 | run | carrier phase (deg) | lock after reset (ns) | lock code | errors after lock | sampling phase, median (10th percentile) (deg) |
 |---|---|---|---|---|---|
