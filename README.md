@@ -57,9 +57,9 @@ figure.
 | interpolator_min_step | at least 1.5 deg | 5.14 | ss_cold | met, extracted |
 | interpolator_max_step | at most 10 deg | 6.26 | ss_hot | met, extracted |
 | interpolator_inl | at most 6 deg (stretch 3) | 1.18 | ff_cold | met, extracted, stretch met |
-| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples | 4.74 at tt (3.51 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| interpolator_max_step_mismatch | at most 10 deg, 2 samples | 6.71 at tt (7.57 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
-| interpolator_inl_mismatch | at most 6 deg, 2 samples | 2.10 at tt (2.67 over every corner) | tt sample 2 (ss_hot sample 2) | met, extracted |
+| interpolator_min_step_mismatch | at least 1.5 deg, 2 samples at every corner | 3.51 (4.74 at tt) | ss_hot sample 2 (tt sample 2) | met, extracted |
+| interpolator_max_step_mismatch | at most 10 deg, 2 samples at every corner | 7.57 (6.71 at tt) | ss_hot sample 2 (tt sample 2) | met, extracted |
+| interpolator_inl_mismatch | at most 6 deg, 2 samples at every corner | 2.67 (2.10 at tt) | ss_hot sample 2 (tt sample 2) | met, extracted |
 | extracted_inl (signoff/interpolator.toml) | at most 6 deg | 1.18 | ff_cold | met, extracted |
 | detector_sign, detector_sign_points | 0 wrong of 10 points | 0 of 10 | 20 seeds at tt | met |
 | bias_phase_margin | at least 45 deg | 78.7 | ff_cold | met |
@@ -83,11 +83,9 @@ figure.
 | converter_pulse_high, _low (own rows) | 614 to 814 ps | 684.7 and 743.5 | ss_cold | met |
 | bias_final_swing (own row) | 270 to 330 mV | 296.5 | ss_hot | met |
 
-The three locked mismatch rows carry samples but no corners, so signoff judges them at tt; CI's sweeps run
-both samples at every corner, and the figures in brackets are the worst of those (section below), which
-meet the same limits.
+The three locked mismatch rows judge both samples at every corner; the figures in brackets are the worst
+at tt. They are met at every corner (section below).
 
-The interpolator rows under mismatch are met at every corner with CI's two samples (section below).
 interpolator_duty now reads the duty cycle at the output of the three-stage clock buffer that drives
 the latches, and misses the 8.3 degrees that the sampling-phase budget leaves for it at ss_hot sample 1
 (17.7 degrees), tt sample 1 (8.7) and ss_cold sample 1 (10.0), so it stands in signoff/pending.
