@@ -41,8 +41,9 @@ the clean-clone `.ci/run` at commit 0a09923 on this host (8 cores). In every row
 extracted layout (capacitance only, with parallel fingers merged in the demodulator's configuration); the other blocks are schematic, with estimated wire loads between
 blocks, which is why the sign-off prints "on the schematic" beside each analog row. Corners are tt
 (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The
-datasheet (doc/datasheet.md) is generated from the same run and lists every row with the source of its
-figure.
+datasheet (doc/datasheet.md) is generated from the clean-clone `.ci/run` at f9e0180, which has the
+circuits and benches of 0a09923 and whose runs gave the same figures, and lists every row with the
+source of its figure.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -465,6 +466,11 @@ where 20 runs of the limiter alone had taken about 220 CPU s), the three-stage c
 latches in every whole-circuit run and as the interpolator's load in all 20 sweeps, and it has lost the
 model bench's own sweep and duty-cycle draws, which it now takes from the other benches' runs, and every
 restart of an acquisition or hold run. The aim stays in signoff/pending (ci_time).
+
+The clean-clone `.ci/run` at f9e0180 (empty HOME, a copy of ../shared beside it), with the circuits and
+benches of 0a09923, took 16.7 minutes of wall time and 6,698 CPU s (112 CPU minutes) on another host of
+this kind (8 cores), and exited 0 with the same sign-off results and 203 unit tests passed. No other run
+was made beside it on that host, so it is not compared with the runs above.
 
 The clean-clone `.ci/run` at dd138a3 (empty HOME, ../shared beside it), with the merged fingers, took 34.9
 minutes of wall time on 8 cores and 13,792 CPU seconds (230 CPU minutes, user plus system), and ended
