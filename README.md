@@ -467,10 +467,14 @@ latches in every whole-circuit run and as the interpolator's load in all 20 swee
 model bench's own sweep and duty-cycle draws, which it now takes from the other benches' runs, and every
 restart of an acquisition or hold run. The aim stays in signoff/pending (ci_time).
 
-The clean-clone `.ci/run` at f9e0180 (empty HOME, a copy of ../shared beside it), with the circuits and
-benches of 0a09923, took 16.7 minutes of wall time and 6,698 CPU s (112 CPU minutes) on another host of
-this kind (8 cores), and exited 0 with the same sign-off results and 203 unit tests passed. No other run
-was made beside it on that host, so it is not compared with the runs above.
+The clean-clone `.ci/run` at 7d9c4c6 (empty HOME, a copy of ../shared beside it), with the circuits and
+benches of 0a09923, took 14.8 minutes of wall time and 6,031 CPU s (101 CPU minutes) on another host of
+this kind (8 cores), and exited 0 with the same sign-off results and 203 unit tests passed. One demod run
+at tt alone, made right after it on that host with nothing else running (`signoff sim
+signoff/seizecarrier.toml demod --corner tt --samples 0 -j 1`, build/work/demod_alone of that clone), took
+118 CPU s and 118 s of wall time, so the CI run is 51 times that demod run. The clean-clone run at
+f9e0180 on the same host, shortly before, took 6,698 CPU s. bf1f6db was not run on that host, so these
+runs are not compared with the runs above.
 
 The clean-clone `.ci/run` at dd138a3 (empty HOME, ../shared beside it), with the merged fingers, took 34.9
 minutes of wall time on 8 cores and 13,792 CPU seconds (230 CPU minutes, user plus system), and ended
